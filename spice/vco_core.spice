@@ -1,0 +1,28 @@
+.include ../build/netlist/vco_pair.spice
+.include ../build/netlist/vco_varactor.spice
+.include ../build/netlist/vco_bankbit.spice
+
+.subckt vco_core tp tn cs vtune gate0 gate1 gate2 bias0 bias1 bias2 vss
+xpair tp tn cs vco_pair
+xvar tp tn vtune vco_varactor
+
+* BAND BANK, 1:2:4 UNITS
+xbit0 tp tn gate0 bias0 vss vco_bankbit
+xbit1a tp tn gate1 bias1 vss vco_bankbit
+xbit1b tp tn gate1 bias1 vss vco_bankbit
+xbit2a tp tn gate2 bias2 vss vco_bankbit
+xbit2b tp tn gate2 bias2 vss vco_bankbit
+xbit2c tp tn gate2 bias2 vss vco_bankbit
+xbit2d tp tn gate2 bias2 vss vco_bankbit
+
+* VTUNE BYPASS
+* The two varactors' 2f0 currents add on vtune, so 10 pF sits under the
+* devices to keep the ripple off the tuning line.
+xcbyp vtune vss cap_cmim w=82u l=82u
+
+* WIRE LOADS
+xwire_p tp vss cparasitic c=20f
+xwire_n tn vss cparasitic c=20f
+xwire_cs cs vss cparasitic c=15f
+xwire_vt vtune vss cparasitic c=10f
+.ends vco_core

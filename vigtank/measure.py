@@ -1,0 +1,208 @@
+import math
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+class NotOscillating(MeasureError):
+    pass
+
+
+# SIGNAL CHECKS
+
+def _signal(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasureError(f"time and signal differ in shape: {t.shape} and {v.shape}")
+    if t.size < 3:
+        raise MeasureError(f"only {t.size} samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform holds NaN or inf")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase")
+    return t, v
+
+
+def _window(t, v, start, stop=None):
+    t, v = _signal(t, v)
+    if stop is None:
+        stop = t[-1]
+    slack = 1e-9 * (t[-1] - t[0])  # rounding of the last time point
+    if stop <= start:
+        raise MeasureError(f"empty window {start:g} to {stop:g} s")
+    if start < t[0] - slack or stop > t[-1] + slack:
+        raise MeasureError(
+            f"window {start:g} to {stop:g} s lies outside the waveform ({t[0]:g} to {t[-1]:g} s)")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"fewer than 3 samples from {start:g} to {stop:g} s")
+    return t[inside], v[inside]
+
+
+def _average(t, v):
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
+
+
+# CROSSINGS AND PERIODS
+
+def crossings(t, v, level=0.0, edge="rise"):
+    t, v = _signal(t, v)
+    offset = v - level
+    before, after = offset[:-1], offset[1:]
+    if edge == "rise":
+        index = np.nonzero((before < 0) & (after >= 0))[0]
+    elif edge == "fall":
+        index = np.nonzero((before > 0) & (after <= 0))[0]
+    else:
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    share = before[index] / (before[index] - after[index])
+    return t[index] + share * (t[index + 1] - t[index])
+
+
+def _rising_edges(t, v):
+    return crossings(t, v, _average(t, v), "rise")
+
+
+def frequency(t, v, start, stop=None):
+    t, v = _window(t, v, start, stop)
+    edges = _rising_edges(t, v)
+    periods = edges.size - 1
+    if periods < 4:
+        raise MeasureError(f"only {max(periods, 0)} whole periods in the window, 4 needed")
+    return periods / (edges[-1] - edges[0])
+
+
+def amplitude(t, v, start, stop=None):
+    t, v = _window(t, v, start, stop)
+    edges = _rising_edges(t, v)
+    if edges.size < 3:
+        raise MeasureError(f"only {max(edges.size - 1, 0)} whole cycles in the window, 2 needed")
+    bounds = np.searchsorted(t, edges)
+    swings = [np.ptp(v[first:last]) / 2 for first, last in zip(bounds[:-1], bounds[1:])]
+    return float(np.mean(swings))
+
+
+def envelope(t, v):
+    t, v = _signal(t, v)
+    positive = v >= 0
+    bounds = np.nonzero(positive[1:] != positive[:-1])[0] + 1
+    if bounds.size < 2:
+        raise MeasureError("no whole half cycle around 0 V")
+    times, peaks = [], []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        top = first + int(np.argmax(np.abs(v[first:last])))
+        times.append(t[top])
+        peaks.append(abs(v[top]))
+    return np.array(times), np.array(peaks)
+
+
+def t90(t, v, final_start, final_stop=None, least_final=0.6, fraction=0.9):
+    final = amplitude(t, v, final_start, final_stop)
+    if final < least_final:
+        raise NotOscillating(f"final amplitude {final:.4g} V is below {least_final:g} V")
+    times, peaks = envelope(t, v)
+    reached = np.nonzero(peaks >= fraction * final)[0]
+    if reached.size == 0:
+        raise MeasureError(f"envelope never reaches {fraction:g} of {final:.4g} V")
+    return float(times[reached[0]])
+
+
+# DERIVED FIGURES
+
+def divide_ratio(t, v_in, v_out, start, stop=None):
+    return frequency(t, v_in, start, stop) / frequency(t, v_out, start, stop)
+
+
+def mean_power(t, i_source, volts, start, stop=None):
+    t, current = _window(t, i_source, start, stop)
+    power = -volts * _average(t, current)
+    if power < 0:
+        raise MeasureError(f"source delivers negative power ({power:.4g} W)")
+    return power
+
+
+def peak_to_peak(t, v, start, stop=None):
+    t, v = _window(t, v, start, stop)
+    return float(np.ptp(v))
+
+
+def imbalance_pct(t, v_p, v_n, start, stop=None):
+    swing_p = amplitude(t, v_p, start, stop)
+    swing_n = amplitude(t, v_n, start, stop)
+    return 100 * abs(swing_p - swing_n) / ((swing_p + swing_n) / 2)
+
+
+def worst(values, largest=True):
+    if not values:
+        raise MeasureError("no values to pick from")
+    for name, value in values.items():
+        if math.isnan(value):
+            raise MeasureError(f"{name} is NaN")
+    pick = max if largest else min
+    name = pick(values, key=values.get)
+    return name, values[name]
+
+
+# DEVICE STRESS
+
+KIT_MOS = re.compile(r"sg13_(hv|lv)_(nmos|pmos)(_rf)?")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    d: str
+    g: str
+    s: str
+    b: str
+
+
+def stress(devices, node_voltage, substrate="0"):
+    cache = {}
+
+    def volts(node):
+        if node not in cache:
+            cache[node] = np.asarray(node_voltage(node), dtype=float)
+        return cache[node]
+
+    found = {}
+
+    def keep(key, value, where):
+        if key not in found or value > found[key][0]:
+            found[key] = (value, where)
+
+    for device in devices:
+        match = KIT_MOS.fullmatch(device.model.lower())
+        if not match:
+            raise MeasureError(f"{device.name}: unknown model {device.model}")
+        rating, polarity = match.group(1), match.group(2)
+        node = {"d": device.d, "g": device.g, "s": device.s, "b": device.b, "sub": substrate}
+
+        # terminal ratings
+        for plus, minus in (("g", "s"), ("g", "d"), ("d", "s")):
+            value = float(np.max(np.abs(volts(node[plus]) - volts(node[minus]))))
+            keep(rating, value, f"{device.name} {plus}-{minus}")
+
+        # junctions, positive when forward
+        if polarity == "nmos":
+            junctions = (("b", "s"), ("b", "d"))
+        else:
+            junctions = (("s", "b"), ("d", "b"), ("sub", "b"))
+        for plus, minus in junctions:
+            value = float(np.max(volts(node[plus]) - volts(node[minus])))
+            keep("junction", value, f"{device.name} {plus}-{minus}")
+
+    if "hv" not in found:
+        raise MeasureError("no sg13_hv device to rate")
+    result = {}
+    for key, figure in (("hv", "hv_max_v"), ("lv", "lv_max_v"), ("junction", "junction_fwd_v")):
+        if key in found:
+            result[figure], result[f"{key}_where"] = found[key]
+    return result
