@@ -1,39 +1,6 @@
 vigtank band: both tuning ends of one band code and the next band's top
-.include ../spice/vco.spice
-.include ../spice/mixer_load.spice
-
 .param code=0 step=0 vt=0.2
-.param band={min(code+step, 7)}
-.param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)} b2={floor(band/4)}
-
-* SUPPLY, 10 NS RAMP
-vsup vsrc 0 dc {vdd} pwl(0 0 10n {vdd})
-rsup vsrc vdd 0.1
-
-* TUNING DRIVER
-vtun vtsrc 0 dc {vt} pwl(0 0 10n {vt})
-rtun vtsrc vtune 200
-
-* BAND CODE, FROM LOGIC OUTPUTS
-vg0 g0src 0 dc {b0*vdd} pwl(0 0 10n {b0*vdd})
-vg1 g1src 0 dc {b1*vdd} pwl(0 0 10n {b1*vdd})
-vg2 g2src 0 dc {b2*vdd} pwl(0 0 10n {b2*vdd})
-vb0 b0src 0 dc {(1-b0)*vdd} pwl(0 0 10n {(1-b0)*vdd})
-vb1 b1src 0 dc {(1-b1)*vdd} pwl(0 0 10n {(1-b1)*vdd})
-vb2 b2src 0 dc {(1-b2)*vdd} pwl(0 0 10n {(1-b2)*vdd})
-rg0 g0src gate0 1k
-rg1 g1src gate1 1k
-rg2 g2src gate2 1k
-rb0 b0src bias0 1k
-rb1 b1src bias1 1k
-rb2 b2src bias2 1k
-
-xvco vdd 0 vtune gate0 gate1 gate2 bias0 bias1 bias2 lo_p lo_n div16 vco
-xmix lo_p lo_n vdd mixer_load
-xdivload div16 0 cparasitic c=20f
-
-* PROBE FOR THE FILTER'S IMPEDANCE, ZERO IN THE TRANSIENTS
-iprobe 0 xvco.cs dc 0 ac 1
+.include drivers.inc
 
 .ic v(xvco.tp)=0.5m v(xvco.tn)=-0.5m
 .option method=gear reltol=1e-4 vntol=1n
@@ -42,17 +9,7 @@ iprobe 0 xvco.cs dc 0 ac 1
 set wr_singlescale
 set wr_vecnames
 
-* FILTER IMPEDANCE AT CS, AT THE OPERATING POINT
-alterparam vt=0.6
-reset
-op
-ac dec 100 2g 12g
-let zcs = mag(v(xvco.cs))
-wrdata filter.txt zcs
-
 * THIS BAND AT 0.2 V AND 1.0 V, NEXT BAND AT 0.2 V
-alterparam vt=0.2
-reset
 save v(xvco.tp) v(xvco.tn) v(lo_p) v(lo_n) v(div16) v(vtune) i(vsup)
 tran 5p 100n 0 5p uic
 wrdata top.txt v(xvco.tp) v(xvco.tn) v(lo_p) v(lo_n) v(div16) v(vtune) i(vsup)

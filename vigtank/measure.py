@@ -138,6 +138,30 @@ def imbalance_pct(t, v_p, v_n, start, stop=None):
     return 100 * abs(swing_p - swing_n) / ((swing_p + swing_n) / 2)
 
 
+def resonance(frequency, impedance, low, high):
+    """Lowest frequency in [low, high] at which the susceptance turns from inductive to capacitive."""
+    frequency = np.asarray(frequency, dtype=float)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        admittance = 1 / np.asarray(impedance, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != admittance.shape or frequency.size < 3:
+        raise MeasureError("frequency and impedance differ in shape or hold under 3 points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(admittance))):
+        raise MeasureError("impedance holds NaN, inf or a zero")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency does not increase")
+    if low < frequency[0] or high > frequency[-1]:
+        raise MeasureError(f"sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
+    susceptance = admittance.imag
+    index = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0)
+                       & (frequency[1:] >= low) & (frequency[:-1] <= high))[0]
+    if index.size == 0:
+        raise MeasureError(f"no resonance from {low:g} to {high:g} Hz")
+    first = index[0]
+    f0, f1 = frequency[first], frequency[first + 1]
+    b0, b1 = susceptance[first], susceptance[first + 1]
+    return float(f0 - b0 * (f1 - f0) / (b1 - b0))
+
+
 def worst(values, largest=True):
     if not values:
         raise MeasureError("no values to pick from")

@@ -52,12 +52,14 @@ def band(folder):
         figure("lo_mv", min(measure.amplitude(time, table[node] - vdd, SETTLED) for node in ("v(lo_p)", "v(lo_n)")) * 1e3)
         figure("vtune_ripple_mv", measure.peak_to_peak(time, table["v(vtune)"], SETTLED) * 1e3)
 
-    impedance = waveform.read_table(folder / "filter.txt")
-    frequencies, magnitude = impedance["frequency"], impedance["zcs"]
-    inside = (frequencies >= 3e9) & (frequencies <= 12e9)
-    if inside.sum() < 10:
-        raise measure.MeasureError("the filter sweep does not cover 3 to 12 GHz")
-    figure("filter_ghz", frequencies[inside][np.argmax(magnitude[inside])] / 1e9)
+
+def filter_resonance(folder):
+    sweep = waveform.read_table(folder / "filter.txt")
+    source_volts = sweep["vcs_dc"][0]
+    if not 0.2 < source_volts < setting("vdd"):
+        raise measure.MeasureError(f"the pair's sources sit at {source_volts:.3g} V, so the AC run is not powered")
+    impedance = sweep["zcs_re"] + 1j * sweep["zcs_im"]
+    figure("filter_ghz", measure.resonance(sweep["frequency"], impedance, 3e9, 10e9) / 1e9)
 
 
 def startup(folder):
@@ -94,7 +96,7 @@ def imbalance(folder):
     figure("imbalance_pct", measure.imbalance_pct(time, table["v(xvco.tp)"], table["v(xvco.tn)"], SETTLED))
 
 
-BENCHES = {"band": band, "startup": startup, "ratings": ratings, "imbalance": imbalance}
+BENCHES = {"band": band, "filter": filter_resonance, "startup": startup, "ratings": ratings, "imbalance": imbalance}
 
 
 def main(argv):

@@ -59,7 +59,7 @@ Figures are from the schematic unless said otherwise.
 
 - Symptom: the band bench could not count four prescaler periods in its 45 to 80 ns window at ss_hot, codes 6 and 7.
 - Cause: with a loop gain near 1.5, the core needs about 45 ns after the supply ramp to reach full swing there. The startup row reads 49.98 ns at ss_hot, code 7, against its limit of 50 ns.
-- Fix: the band bench runs for 100 ns and measures from 55 ns. The start-up margin is not mended yet: the loop-gain record gives 1.46 at ss_hot with the buffer attached, 0.04 short of the budget of 1.5.
+- Fix: the band bench runs for 100 ns and measures from 55 ns. The loop-gain record then gave 1.46 at ss_hot with the buffer attached, 0.04 short of the budget of 1.5. The margin came with the second cover_high attempt below.
 
 ## Highest band below 2483.5 MHz at the fast corners (cover_high), attempt 1
 
@@ -67,8 +67,21 @@ Figures are from the schematic unless said otherwise.
 - Cause: the tail-less core's amplitude follows process, from 0.92 V differential peak at ss_hot to 1.74 V at ff_cold, and the pair's and varactors' large-signal capacitance grows with it. The frequency plan moves by about -4 % at the fast corners and +4 % at the slow ones, more than the +-3.4 % that the architecture allowed for. The 40 ohm feed resistor limits the current but not the amplitude enough.
 - Fix tried: removing the fixed trim MIM and widening the varactor moved the whole plan up by about 30 MHz, which was not enough. Still open: the amplitude spread has to shrink (a larger feed resistance with a wider pair, or an amplitude-dependent feed), or the band span has to grow by about 15 MHz with the plan re-centred.
 
-## Filter resonance not measurable near 2f0
+## Highest band below 2483.5 MHz at the fast corners (cover_high), attempt 2
 
-- Symptom: the impedance peak at cs in the band bench's AC run lies at the 3 GHz edge of the search at tt and the slow corners, and at 9.4 to 10.3 GHz at the fast ones, against the goal of 4.6 to 5.2 GHz.
-- Cause: at the operating point both pair devices conduct, so cs sees their sources at about 25 ohm. That damps the filter's own mode completely, and the only peak left is the tank's common-mode resonance through the pair's capacitance. Changing Lf from 0.4 to 5 nH moved that peak only from 8.4 to 6.6 GHz, and a transient check at tt changed the amplitude by less than 3 % between 0.6 and 2.4 nH.
-- Fix: none yet. Lf stays at 1.2 nH, and the measure needs a large-signal definition (the 2f0 impedance seen by the pair over a cycle) before the filter can be sized against it.
+- Symptom: as in attempt 1, with the start-up at ss_hot, code 7, at 49.98 ns and a loop gain of 1.46 there.
+- Cause: the rsil feed resistor has a temperature coefficient near +3100 ppm/K on top of its process spread. It measured 54.7 ohm at ss_hot and 27.9 ohm at ff_cold against 40.7 ohm at tt, so it starved the core where start-up gain was short and fed it where the larger amplitude pulled the frequency down. The pair also makes most of the tank (1.40 of 1.95 pF differential at tt, small signal), and its capacitance moves from -7 % at ss_cold to +5 % at ff_cold, so the frequency plan moves with it.
+- Fix: the feed is rppd (93.3 and 76.9 ohm at ss_hot and ff_cold against 84.9 ohm at tt for the same shape), now 31 ohm. The pair shrank from 960 to 860 um a side, which lifts the whole plan, and the bank's MIMs grew from 10.6 to 11.2 um, which widens the span. cover_high now reads 2495.1 MHz at ff_hot and cover_low 2385.6 MHz at ss_cold. The loop gain at ss_hot is 1.53 and t90 there 45.9 ns, at 13.7 mW at tt.
+- Cost: the core takes 10.6 to 11.0 mW at tt against its budget of 10 mW, and the band steps at the slow corners grew to 36 to 37 MHz in the codes that reach the channels.
+
+## Filter resonance measured on an unpowered circuit
+
+- Symptom: the band bench's AC run reported the peak of |Z| at cs at 3.0 to 10.3 GHz, and the notes blamed the pair's conduction at the operating point.
+- Cause: the whole VCO's operating point does not converge (the prescaler's dynamic latches), and ngspice fell back to a transient operating point taken at the sources' t = 0 values, which the supply ramps set to 0 V. The AC run then saw an unpowered core. Only the log showed it.
+- Fix: the AC run moved to its own bench, `filter`, with settled DC sources and without the prescaler, which has no path to cs. Its operating point converges at every corner, and the figure is voided unless the pair's sources sit between 0.2 V and the supply.
+
+## Filter resonance below 2f0, attempt 1
+
+- Symptom: at the powered operating point no peak of |Z| forms at cs. The susceptance at cs turns from inductive to capacitive at 3.14 to 3.59 GHz, against the goal of 4.6 to 5.2 GHz.
+- Cause: at the operating point both pair devices conduct, and cs sees about 0.1 S. The node's capacitance at 4.9 GHz is about 1.4 pF at tt, and it falls towards a series resonance near 6 GHz, where the pair's capacitance meets the tank's common-mode inductance. With 0.8 nH the crossing rose only to about 4.1 GHz, below about 0.7 nH the node stayed inductive up to 10 GHz, and a MIM added at cs moved the crossing lower still. A transient check at tt had shown the amplitude moving by less than 3 % between 0.6 and 2.4 nH.
+- Fix: none yet. Lf stays at 1.2 nH. The cs node also lacks the wells' junction to the substrate, which neither the kit's MOS model nor the kit's Magic extraction rules carry, and which will lower the resonance further.
