@@ -93,7 +93,7 @@ built* (the part does not exist yet, listed in ``signoff/pending``).
      - Each deck at one corner within 4 minutes on one thread, the whole
        sign-off within 30 minutes; times recorded.
      - Times per bench in ``README.md``, and the CI log
-     - covered: at most 173 s a run, about 17 minutes in all on a shared machine
+     - covered: at most 196 s a run, about 18 minutes in all
    * - R10
      - Three 20 kohm pull-ups per tank node load the tank by 2.3 %.
      - Low

@@ -41,7 +41,7 @@ Figures are from `signoff run signoff/vigtank.toml` on 2026-12-24, on the schema
 | Filter resonance at cs (project row) | 4.6 to 5.2 GHz | 3.14 to 3.59 GHz, 7.73 GHz at ff_cold code 7 | every corner | missed |
 | Phase noise, model, landing, logic, flow | | | | not built |
 
-The filter row was measured in a separate run of the filter bench at the five corners on the same day, with the circuit above. Every unmet row and every part not built yet stands in `signoff/pending`, with its figure and reason. Design failures met on the way, with their causes and fixes, are in `doc/failures.md`. The design-review findings and what covers each are in `doc/design_review.rst`.
+Every unmet row and every part not built yet stands in `signoff/pending`, with its figure and reason. Design failures met on the way, with their causes and fixes, are in `doc/failures.md`. The design-review findings and what covers each are in `doc/design_review.rst`.
 
 ## Budgets
 
@@ -99,16 +99,17 @@ Design records that are too long or too special for CI are make targets whose ou
 
 ## Bench times
 
-Wall time of one run on one thread, from the sign-off run above. Eight runs shared the eight cores, and a few short design runs were started beside them, so these times are on the high side.
+Wall time of one run on one thread while eight ran side by side, from `bash .ci/run` on a clean clone of the commit that made the figures above, on 2026-12-24.
 
 | Bench | Runs | Mean | Longest |
 |---|---|---|---|
-| band (three transients, and in that run the AC run now in filter) | 40 | 133 s | 173 s |
-| startup | 10 | 53 s | 70 s |
-| ratings | 4 | 139 s | 159 s |
-| imbalance | 20 | 29 s | 32 s |
+| band (three transients) | 40 | 147 s | 196 s |
+| filter (one AC run) | 10 | a few seconds | |
+| startup | 10 | 49 s | 61 s |
+| ratings | 4 | 129 s | 146 s |
+| imbalance | 20 | 27 s | 31 s |
 
-The whole sign-off took about 17 minutes on 8 cores, 15 of them for the rows and 2 for the planted fault. The filter bench (one AC run) was added after that run and takes a few seconds a corner.
+The whole sign-off took about 18 minutes on 8 cores, 16 of them for the rows and 2 for the planted fault.
 
 ## Kit rules
 
