@@ -4,8 +4,8 @@ vigtank budget: supply of each block in steady oscillation, each block on its ow
 .include ../spice/vco_prescaler.spice
 .include ../spice/mixer_load.spice
 
-.param code=0 vt=0.6
-.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
+.param code=0 step=0 vt=0.6
+.include controls.inc
 
 * SUPPLIES, 10 NS RAMPS
 vcore core_src 0 dc {vdd} pwl(0 0 10n {vdd})
@@ -14,22 +14,6 @@ vbuf buf_src 0 dc {vdd} pwl(0 0 10n {vdd})
 rbuf buf_src vdd_buf 0.1
 vpre pre_src 0 dc {vdd} pwl(0 0 10n {vdd})
 rpre pre_src vdd_pre 0.1
-
-* TUNING AND BAND CODE, AS IN BAND
-vtun vtsrc 0 dc {vt} pwl(0 0 10n {vt})
-rtun vtsrc vtune 200
-vg0 g0src 0 dc {b0*vdd} pwl(0 0 10n {b0*vdd})
-vg1 g1src 0 dc {b1*vdd} pwl(0 0 10n {b1*vdd})
-vg2 g2src 0 dc {b2*vdd} pwl(0 0 10n {b2*vdd})
-vb0 b0src 0 dc {(1-b0)*vdd} pwl(0 0 10n {(1-b0)*vdd})
-vb1 b1src 0 dc {(1-b1)*vdd} pwl(0 0 10n {(1-b1)*vdd})
-vb2 b2src 0 dc {(1-b2)*vdd} pwl(0 0 10n {(1-b2)*vdd})
-rg0 g0src gate0 1k
-rg1 g1src gate1 1k
-rg2 g2src gate2 1k
-rb0 b0src bias0 1k
-rb1 b1src bias1 1k
-rb2 b2src bias2 1k
 
 * VCO, AS IN ITS TOP LEVEL BUT SPLIT AT THE SUPPLY
 xosc vdd_core 0 tp tn cs vtune gate0 gate1 gate2 bias0 bias1 bias2 vco_oscillator

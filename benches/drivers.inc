@@ -1,30 +1,10 @@
 .include ../spice/vco.spice
 .include ../spice/mixer_load.spice
-
-.param band={min(code+step, 7)}
-.param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)} b2={floor(band/4)}
+.include controls.inc
 
 * SUPPLY, 10 NS RAMP
 vsup vsrc 0 dc {vdd} pwl(0 0 10n {vdd})
 rsup vsrc vdd 0.1
-
-* TUNING DRIVER
-vtun vtsrc 0 dc {vt} pwl(0 0 10n {vt})
-rtun vtsrc vtune 200
-
-* BAND CODE, FROM LOGIC OUTPUTS
-vg0 g0src 0 dc {b0*vdd} pwl(0 0 10n {b0*vdd})
-vg1 g1src 0 dc {b1*vdd} pwl(0 0 10n {b1*vdd})
-vg2 g2src 0 dc {b2*vdd} pwl(0 0 10n {b2*vdd})
-vb0 b0src 0 dc {(1-b0)*vdd} pwl(0 0 10n {(1-b0)*vdd})
-vb1 b1src 0 dc {(1-b1)*vdd} pwl(0 0 10n {(1-b1)*vdd})
-vb2 b2src 0 dc {(1-b2)*vdd} pwl(0 0 10n {(1-b2)*vdd})
-rg0 g0src gate0 1k
-rg1 g1src gate1 1k
-rg2 g2src gate2 1k
-rb0 b0src bias0 1k
-rb1 b1src bias1 1k
-rb2 b2src bias2 1k
 
 * VCO AND ITS LOADS
 xvco vdd 0 vtune gate0 gate1 gate2 bias0 bias1 bias2 lo_p lo_n div16 vco

@@ -4,6 +4,7 @@ vigtank loopgain: small-signal loop gain of the pair, broken at its gates, at th
 .include ../build/netlist/vco_buffer.spice
 .include ../spice/vco_tank.spice
 .include ../spice/vco_filter.spice
+.include ../spice/vco_feed.spice
 .include ../spice/mixer_load.spice
 
 .param code=7 vt=0.6
@@ -21,8 +22,7 @@ vb2 bias2 0 {(1-b2)*vdd}
 * TANK, FILTER AND FEED AS IN VCO
 xtank tp tn vco_tank
 xfilter feed cs vco_filter
-xrfeed vdd feed 0 rppd w=54u l=6.3u b=0
-xcfeed feed 0 cap_cmim w=115u l=115u
+xfeed vdd feed 0 vco_feed
 
 * PAIR AS IN VCO_PAIR, ITS GATES DRIVEN
 * The loop is opened at the gates. A copy of the pair with its drains and

@@ -72,7 +72,7 @@ The slow corners' steps in the codes that reach the channels leave a thinner lan
 | vco_varactor | `xschem/vco_varactor.sch` | tp tn vtune |
 | vco_bankbit | `xschem/vco_bankbit.sch` | tp tn gate bias vss |
 | vco_core (to be drawn) | `spice/vco_core.spice` | tp tn cs vtune gate0 gate1 gate2 bias0 bias1 bias2 vss |
-| vco_tank, vco_filter | `spice/vco_tank.spice`, `spice/vco_filter.spice` | tp tn; vdd cs |
+| vco_tank, vco_filter, vco_feed | `spice/vco_tank.spice`, `spice/vco_filter.spice`, `spice/vco_feed.spice` | tp tn; vdd cs; vdd feed vss |
 | vco_buffer | `xschem/vco_buffer.sch` | tp tn lo_p lo_n vdd vss |
 | vco_limiter, tspc_div2 | `xschem/vco_limiter.sch`, `xschem/tspc_div2.sch` | in out vdd vss; clk q qb vdd vss |
 | vco_prescaler | `spice/vco_prescaler.spice` | in out vdd vss |
