@@ -8,4 +8,10 @@ xcore tp tn cs vtune gate0 gate1 gate2 bias0 bias1 bias2 vss vco_core
 xtank tp tn vco_tank
 xfilter feed cs vco_filter
 xfeed vdd feed vss vco_feed
+
+* PAIR WELL TO SUBSTRATE
+* The kit's MOS model carries no well junction, and the drawn core's LVS has no
+* such device, so it sits here. Estimate for 2 x 86 units of 10/0.5 ng=2 under
+* one well: four rows of 43 at 1.8 um pitch, about 84 x 34 um.
+xwell cs vss ddnwpsub w=84u l=34u
 .ends vco_oscillator

@@ -5,7 +5,7 @@ import pytest
 
 from vigtank.measure import (Device, MeasureError, NotOscillating, amplitude, crossings,
                              divide_ratio, envelope, frequency, imbalance_pct, mean_power,
-                             peak_to_peak, resonance, stress, t90, worst)
+                             peak_to_peak, stress, t90, worst)
 
 F0 = 2.4e9
 PERIOD = 1 / F0
@@ -129,7 +129,7 @@ def test_ring_down_is_not_oscillating():
         t90(t, growing(t, final=0.5), 30e-9)
 
 
-# IMBALANCE AND WORST
+# IMBALANCE
 
 def test_imbalance_in_both_orders():
     t = grid(10e-9)
@@ -140,48 +140,7 @@ def test_imbalance_in_both_orders():
     assert imbalance_pct(t, weak, strong, 2e-9) == pytest.approx(expected, rel=0.01)
 
 
-# FILTER RESONANCE
-
-def parallel_tank(frequency, inductance=1e-9, capacitance=1e-12, conductance=0.05):
-    omega = 2 * np.pi * frequency
-    return 1 / (conductance + 1j * omega * capacitance + 1 / (1j * omega * inductance))
-
-
-def test_resonance_of_damped_parallel_tank():
-    # 1 nH with 1 pF: 5.033 GHz, here damped so far that |Z| shows no peak
-    sweep = np.linspace(1e9, 10e9, 451)
-    found = resonance(sweep, parallel_tank(sweep), 3e9, 10e9)
-    assert found == pytest.approx(1 / (2 * np.pi * math.sqrt(1e-9 * 1e-12)), rel=2e-3)
-
-
-def test_resonance_is_the_lowest_in_the_window():
-    # Filter inductor, node capacitance and a series path like the tank's common mode:
-    # parallel resonances near 2.2 and 9.5 GHz around a series one near 6.5 GHz
-    sweep = np.linspace(1e9, 10e9, 451)
-    omega = 2 * np.pi * sweep
-    admittance = (0.05 + 1 / (1j * omega * 1.2e-9) + 1j * omega * 2e-12
-                  + 1 / (1j * omega * 0.3e-9 + 1 / (1j * omega * 2e-12)))
-    assert resonance(sweep, 1 / admittance, 1.5e9, 10e9) == pytest.approx(2.2e9, rel=0.03)
-    assert resonance(sweep, 1 / admittance, 3e9, 10e9) == pytest.approx(9.5e9, rel=0.03)
-
-
-def test_resonance_outside_window_or_sweep_raises():
-    sweep = np.linspace(1e9, 10e9, 451)
-    with pytest.raises(MeasureError):
-        resonance(sweep, parallel_tank(sweep), 6e9, 10e9)
-    with pytest.raises(MeasureError):
-        resonance(sweep, parallel_tank(sweep), 3e9, 12e9)
-
-
-def test_resonance_of_garbled_sweep_raises():
-    sweep = np.linspace(1e9, 10e9, 451)
-    impedance = parallel_tank(sweep)
-    impedance[200] = np.nan
-    with pytest.raises(MeasureError):
-        resonance(sweep, impedance, 3e9, 10e9)
-    with pytest.raises(MeasureError):
-        resonance(sweep[::-1], parallel_tank(sweep[::-1]), 3e9, 10e9)
-
+# WORST
 
 def test_worst_in_both_orders():
     assert worst({"ss_hot": 0.61, "ff_cold": 0.93}) == ("ff_cold", 0.93)

@@ -138,28 +138,86 @@ def imbalance_pct(t, v_p, v_n, start, stop=None):
     return 100 * abs(swing_p - swing_n) / ((swing_p + swing_n) / 2)
 
 
-def resonance(frequency, impedance, low, high):
-    """Lowest frequency in [low, high] at which the susceptance turns from inductive to capacitive."""
+def mean(t, v, start, stop=None):
+    t, v = _window(t, v, start, stop)
+    return _average(t, v)
+
+
+def harmonic(t, v, frequency, start, stop=None):
+    """Complex peak amplitude of v at frequency, over the whole periods that fit in the window."""
+    if not frequency > 0:
+        raise MeasureError(f"frequency must be positive, not {frequency:g}")
+    t, v = _signal(t, v)
+    if stop is None:
+        stop = t[-1]
+    periods = math.floor((stop - start) * frequency)
+    if periods < 4:
+        raise MeasureError(f"only {max(periods, 0)} whole periods of {frequency:g} Hz in the window, 4 needed")
+    t, v = _window(t, v, start, start + periods / frequency)
+    phasor = v * np.exp(-2j * np.pi * frequency * t)
+    return complex(2 * np.sum((phasor[1:] + phasor[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
+
+
+# NODE ADMITTANCE
+
+def cycle_admittance(frequency, voltages, currents):
+    """Admittance at a node averaged over instants of a cycle, each from its test current and node voltage."""
     frequency = np.asarray(frequency, dtype=float)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        admittance = 1 / np.asarray(impedance, dtype=complex)
+    if frequency.ndim != 1 or frequency.size < 3:
+        raise MeasureError("the sweep holds under 3 frequencies")
+    if len(voltages) != len(currents) or not voltages:
+        raise MeasureError(f"{len(voltages)} voltage and {len(currents)} current records")
+    admittances = []
+    for index, (voltage, current) in enumerate(zip(voltages, currents)):
+        voltage = np.asarray(voltage, dtype=complex)
+        current = np.asarray(current, dtype=complex)
+        if voltage.shape != frequency.shape or current.shape != frequency.shape:
+            raise MeasureError(f"instant {index} does not match the sweep")
+        if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+            raise MeasureError(f"instant {index} holds NaN or inf")
+        if np.any(voltage == 0) or np.any(current == 0):
+            raise MeasureError(f"instant {index} holds a zero voltage or current")
+        admittances.append(current / voltage)
+    return np.mean(admittances, axis=0)
+
+
+def resonance(frequency, admittance, low, high):
+    """Lowest frequency in [low, high] at which the susceptance turns from inductive to capacitive.
+
+    Returns the frequency and the conductance there.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
     if frequency.ndim != 1 or frequency.shape != admittance.shape or frequency.size < 3:
-        raise MeasureError("frequency and impedance differ in shape or hold under 3 points")
+        raise MeasureError("frequency and admittance differ in shape or hold under 3 points")
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(admittance))):
-        raise MeasureError("impedance holds NaN, inf or a zero")
+        raise MeasureError("admittance holds NaN or inf")
     if np.any(np.diff(frequency) <= 0):
         raise MeasureError("frequency does not increase")
     if low < frequency[0] or high > frequency[-1]:
         raise MeasureError(f"sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
     susceptance = admittance.imag
     index = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0)
-                       & (frequency[1:] >= low) & (frequency[:-1] <= high))[0]
+                       & (frequency[:-1] >= low) & (frequency[1:] <= high))[0]
     if index.size == 0:
         raise MeasureError(f"no resonance from {low:g} to {high:g} Hz")
     first = index[0]
-    f0, f1 = frequency[first], frequency[first + 1]
-    b0, b1 = susceptance[first], susceptance[first + 1]
-    return float(f0 - b0 * (f1 - f0) / (b1 - b0))
+    share = susceptance[first] / (susceptance[first] - susceptance[first + 1])
+    found = frequency[first] + share * (frequency[first + 1] - frequency[first])
+    conductance = admittance.real[first] + share * (admittance.real[first + 1] - admittance.real[first])
+
+    # A passive node dissipates. Negative conductance means the test current was read with the wrong sign.
+    if conductance <= 0:
+        raise MeasureError(f"conductance {conductance:.4g} S at the resonance is not positive")
+    return float(found), float(conductance)
+
+
+def at_frequency(frequency, values, wanted):
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if not frequency[0] <= wanted <= frequency[-1]:
+        raise MeasureError(f"{wanted:g} Hz lies outside the sweep {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return complex(np.interp(wanted, frequency, values.real) + 1j * np.interp(wanted, frequency, values.imag))
 
 
 def worst(values, largest=True):

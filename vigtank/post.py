@@ -53,13 +53,106 @@ def band(folder):
         figure("vtune_ripple_mv", measure.peak_to_peak(time, table["v(vtune)"], SETTLED) * 1e3)
 
 
+STEADY_WINDOW = 20e-9  # the last 20 ns of the filter decks' transients, which their meas lines also use
+
+# The resonance search starts above the fundamental, because the tank's own
+# resonance shows at cs through whichever pair device conducts.
+SEARCH_FROM_F0 = 1.1
+
+
+def steady(time, differential):
+    """Amplitude and frequency over the last window of a transient, voided unless the core runs settled."""
+    start = time[-1] - STEADY_WINDOW
+    middle = time[-1] - STEADY_WINDOW / 2
+    amplitude = measure.amplitude(time, differential, start)
+    if amplitude < 0.6:
+        raise measure.NotOscillating(f"the core swings {amplitude * 1e3:.0f} mV, so it is not running")
+    early, late = (measure.amplitude(time, differential, first, last)
+                   for first, last in ((start, middle), (middle, time[-1])))
+    if abs(late - early) > 0.02 * amplitude:
+        raise measure.MeasureError(f"the amplitude still moves from {early * 1e3:.0f} to {late * 1e3:.0f} mV")
+    return amplitude, measure.frequency(time, differential, start)
+
+
+def running_state(folder):
+    """The filter deck's transient, with the core settled and cs between ground and the supply."""
+    running = waveform.read_table(folder / "running.txt")
+    time = running["time"]
+    start = time[-1] - STEADY_WINDOW
+    amplitude, f0 = steady(time, running["v(tp)"] - running["v(tn)"])
+    state = {"amplitude": amplitude, "f0": f0}
+    for node in ("tp", "tn", "cs", "vdd"):
+        state[f"{node}_mean"] = measure.mean(time, running[f"v({node})"], start)
+    for node in ("tp", "tn"):
+        state[f"{node}_swing"] = measure.peak_to_peak(time, running[f"v({node})"], start) / 2
+    if not 0.2 < state["cs_mean"] < state["vdd_mean"]:
+        raise measure.MeasureError(f"the pair's sources sit at {state['cs_mean']:.3g} V with the supply at "
+                                   f"{state['vdd_mean']:.3g} V, so cs is not powered")
+    return state
+
+
+def instants(folder, state):
+    """The filter deck's AC runs, each checked against the instant of the running cycle that it holds."""
+    first = waveform.read_table(folder / "instant_0.txt")
+    count = int(round(first["instants"][0]))
+    if count < 4:
+        raise measure.MeasureError(f"{count} instants of the cycle, 4 needed")
+    if (folder / f"instant_{count}.txt").exists():
+        raise measure.MeasureError(f"instant_{count}.txt lies beyond the {count} instants")
+    tables = [first] + [waveform.read_table(folder / f"instant_{index}.txt") for index in range(1, count)]
+
+    tolerance = 2e-3 + 0.01 * state["tp_swing"]
+    for index, table in enumerate(tables):
+        if np.any(table["instants"] != count) or not np.array_equal(table["frequency"], first["frequency"]):
+            raise measure.MeasureError(f"instant {index} belongs to another run")
+        theta = (index + 0.5) * np.pi / count
+        if abs(table["theta_rad"][0] - theta) > 1e-6:
+            raise measure.MeasureError(f"instant {index} is held at {table['theta_rad'][0]:.4g} rad, not {theta:.4g}")
+        held = {"tp": state["tp_mean"] + state["tp_swing"] * np.cos(theta),
+                "tn": state["tn_mean"] - state["tn_swing"] * np.cos(theta),
+                "cs": state["cs_mean"], "vdd": state["vdd_mean"]}
+        for node, volts in held.items():
+            found = table[f"{node}_v"][0]
+            if abs(found - volts) > (0.02 if node == "vdd" else tolerance):
+                raise measure.MeasureError(
+                    f"instant {index} holds {node} at {found:.4g} V, the running core gives {volts:.4g} V")
+    return tables
+
+
 def filter_resonance(folder):
-    sweep = waveform.read_table(folder / "filter.txt")
-    source_volts = sweep["vcs_dc"][0]
-    if not 0.2 < source_volts < setting("vdd"):
-        raise measure.MeasureError(f"the pair's sources sit at {source_volts:.3g} V, so the AC run is not powered")
-    impedance = sweep["zcs_re"] + 1j * sweep["zcs_im"]
-    figure("filter_ghz", measure.resonance(sweep["frequency"], impedance, 3e9, 10e9) / 1e9)
+    state = running_state(folder)
+    figure("amp_mv", state["amplitude"] * 1e3)
+    figure("cs_mean_v", state["cs_mean"])
+    tables = instants(folder, state)
+
+    sweep = tables[0]["frequency"]
+    admittance = measure.cycle_admittance(
+        sweep,
+        [table["vcs_re"] + 1j * table["vcs_im"] for table in tables],
+        [table["ics_re"] + 1j * table["ics_im"] for table in tables])
+    f0 = state["f0"]
+    figure("twice_f0_ghz", 2 * f0 / 1e9)
+    figure("z_2f0_ohm", abs(1 / measure.at_frequency(sweep, admittance, 2 * f0)))
+
+    found, conductance = measure.resonance(sweep, admittance, SEARCH_FROM_F0 * f0, sweep[-1])
+    figure("g_res_ms", conductance * 1e3)
+    figure("filter_ghz", found / 1e9)
+
+
+def filter_effect(folder):
+    table = waveform.read_table(folder / "effect.txt")
+    time = table["time"]
+    start = time[-1] - STEADY_WINDOW
+    amplitude, f0 = steady(time, table["v(tp)"] - table["v(tn)"])
+    figure("amp_mv", amplitude * 1e3)
+    figure("f0_mhz", f0 / 1e6)
+    supply = -measure.mean(time, table["i(vsup)"], start)
+    if supply <= 0:
+        raise measure.MeasureError(f"the supply sinks {-supply * 1e3:.3g} mA")
+    figure("idd_ma", supply * 1e3)
+    figure("i_2f0_ma", abs(measure.harmonic(time, table["i(vsense)"], 2 * f0, start)) * 1e3)
+    figure("v_2f0_mv", abs(measure.harmonic(time, table["v(cs)"], 2 * f0, start)) * 1e3)
+    figure("cs_mean_v", measure.mean(time, table["v(cs)"], start))
 
 
 def startup(folder):
@@ -96,7 +189,8 @@ def imbalance(folder):
     figure("imbalance_pct", measure.imbalance_pct(time, table["v(xvco.tp)"], table["v(xvco.tn)"], SETTLED))
 
 
-BENCHES = {"band": band, "filter": filter_resonance, "startup": startup, "ratings": ratings, "imbalance": imbalance}
+BENCHES = {"band": band, "filter": filter_resonance, "filter_effect": filter_effect, "startup": startup,
+           "ratings": ratings, "imbalance": imbalance}
 
 
 def main(argv):

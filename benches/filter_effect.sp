@@ -1,0 +1,43 @@
+vigtank filter_effect: tank amplitude, core supply and the pair's 2f0 current, with the filter or with cs tied to the feed
+.include ../spice/vco_oscillator.spice
+.include ../build/netlist/vco_buffer.spice
+.include ../spice/mixer_load.spice
+
+.param code=0 step=0 vt=0.6 bypassed=0
+.include controls.inc
+
+* SUPPLIES, 10 NS RAMPS
+* The buffer has its own supply, so that vsup carries the core alone.
+vsup vsrc 0 dc {vdd} pwl(0 0 10n {vdd})
+rsup vsrc vdd 0.1
+vbuf buf_src 0 dc {vdd} pwl(0 0 10n {vdd})
+rbuf buf_src vdd_buf 0.1
+
+* OSCILLATOR, AS IN VCO_OSCILLATOR WITH A SENSE SOURCE AT THE PAIR
+xcore tp tn pair_cs vtune gate0 gate1 gate2 bias0 bias1 bias2 0 vco_core
+vsense cs pair_cs dc 0
+xtank tp tn vco_tank
+xfilter feed cs vco_filter
+xfeed vdd feed 0 vco_feed
+xwell cs 0 ddnwpsub w=84u l=34u
+
+* FILTER BYPASS
+* With bypassed=1, 1 mohm ties cs to the feed node, whose rppd and 20 pF
+* cap_cmim stay, so the core keeps its DC feed and loses only the filter.
+rtie feed cs {1m + (1 - bypassed)*1T}
+
+* BUFFER AND ITS LOAD
+xbuf tp tn lo_p lo_n vdd_buf 0 vco_buffer
+xmix lo_p lo_n vdd_buf mixer_load
+
+.ic v(tp)=0.5m v(tn)=-0.5m
+.option method=gear reltol=1e-4 vntol=1n
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(tp) v(tn) v(cs) i(vsup) i(vsense)
+tran 5p 80n 0 5p uic
+wrdata effect.txt v(tp) v(tn) v(cs) i(vsup) i(vsense)
+.endc
+.end
