@@ -2,14 +2,17 @@ vco_buffer testbench: 2.44 GHz tank drive into the mixer model
 .include ../spice/mixer_load.spice
 .include ../build/netlist/vco_buffer.spice
 
+* Peak tank swing a node: 0.7 V at tt, down to 0.45 V at the slow corners
+.param amp=0.7
+
 * SUPPLY
 Vdd vdd 0 PWL(0 0 10n {vdd})
 
 * TANK DRIVE
 * Sine sources through 20 ohm stand for the tank nodes. They start at 20 ns, about when the
 * core reaches full swing after the supply ramp.
-Vdrive_p drive_p 0 SIN(0 0.7 2.44G 20n)
-Vdrive_n drive_n 0 SIN(0 -0.7 2.44G 20n)
+Vdrive_p drive_p 0 SIN(0 {amp} 2.44G 20n)
+Vdrive_n drive_n 0 SIN(0 {-amp} 2.44G 20n)
 Rdrive_p drive_p tp 20
 Rdrive_n drive_n tn 20
 
@@ -19,8 +22,9 @@ Xmixer lo_p lo_n vdd mixer_load
 Xprescaler lo_p 0 cparasitic C=30f
 
 .control
-save v(tp) v(tn) v(lo_p) v(lo_n) v(xbuffer.gate_p) v(xbuffer.gate_n) v(xbuffer.bias) i(Vdd) i(Vdrive_p) i(Vdrive_n)
+save all
 tran 2p 135n
+write buffer.raw
 linearize
 
 * SETTLED WINDOW
@@ -60,14 +64,6 @@ let b_p = (ipc*vps - ips*vpc)/(vpc^2 + vps^2)
 let g_n = (inc*vnc + ins*vns)/(vnc^2 + vns^2)
 let b_n = (inc*vns - ins*vnc)/(vnc^2 + vns^2)
 
-* RATINGS OVER THE WHOLE RUN
-* Every device is an hv NMOS with source and body at ground, so the drain, gate and bias
-* nodes give every terminal voltage, and a junction forward-biases only if one goes below ground
-let vgd_max = max(vecmax(abs(v(xbuffer.gate_p) - v(lo_p))), vecmax(abs(v(xbuffer.gate_n) - v(lo_n))))
-let vds_max = max(vecmax(v(lo_p)), vecmax(v(lo_n)))
-let vgs_max = max(vecmax(abs(v(xbuffer.gate_p))), vecmax(abs(v(xbuffer.gate_n))))
-let node_min = min(min(vecmin(v(lo_p)), vecmin(v(lo_n))), vecmin(v(xbuffer.bias)))
-
 * FIGURES
 * cin and rin give the worse of the two sides
 let idd_ma = -1e3*mean(i(Vdd)[first,last])
@@ -77,8 +73,6 @@ let cin_ff = 1e15*max(b_p, b_n)/omega
 let rin_kohm = 1e-3/max(g_p, g_n)
 let bias_v = bias_final
 let t_bias_ns = t_bias_abs*1e9 - 10
-let hv_max_v = max(max(vgd_max, vds_max), vgs_max)
-let junction_fwd_v = 0 - node_min
 print idd_ma
 print lo_p_peak_v
 print lo_n_peak_v
@@ -86,7 +80,5 @@ print cin_ff
 print rin_kohm
 print bias_v
 print t_bias_ns
-print hv_max_v
-print junction_fwd_v
 .endc
 .end

@@ -262,3 +262,17 @@ def test_stress_needs_known_hv_devices():
         stress([Device("xq", "npn13g2", "a", "a", "0", "0")], volts)
     with pytest.raises(MeasureError):
         stress([], volts)
+
+
+def test_lv_block_rated_without_hv_devices():
+    volts = nodes(vdd=1.2, y=1.2, clk=1.0 * (SWING > 0), stack=-0.25 * SWING)
+    switch = Device("xm6", "sg13_lv_nmos", "stack", "clk", "0", "0")
+    evaluate = Device("xm5", "sg13_lv_nmos", "y", "0", "stack", "0")
+    for order in ([switch, evaluate], [evaluate, switch]):
+        result = stress(order, volts, rating="lv")
+        assert result["lv_max_v"] == pytest.approx(1.45, rel=1e-3)
+        assert result["lv_where"] == "xm5 d-s"
+        assert result["junction_fwd_v"] == pytest.approx(0.25, rel=1e-3)
+        assert "hv_max_v" not in result
+    with pytest.raises(MeasureError):
+        stress([Device("xsw", "sg13_hv_nmos", "y", "0", "0", "0")], volts, rating="lv")

@@ -188,7 +188,7 @@ class Device:
     b: str
 
 
-def stress(devices, node_voltage, substrate="0"):
+def stress(devices, node_voltage, substrate="0", rating="hv"):
     cache = {}
 
     def volts(node):
@@ -206,13 +206,13 @@ def stress(devices, node_voltage, substrate="0"):
         match = KIT_MOS.fullmatch(device.model.lower())
         if not match:
             raise MeasureError(f"{device.name}: unknown model {device.model}")
-        rating, polarity = match.group(1), match.group(2)
+        kind, polarity = match.group(1), match.group(2)
         node = {"d": device.d, "g": device.g, "s": device.s, "b": device.b, "sub": substrate}
 
         # terminal ratings
         for plus, minus in (("g", "s"), ("g", "d"), ("d", "s")):
             value = float(np.max(np.abs(volts(node[plus]) - volts(node[minus]))))
-            keep(rating, value, f"{device.name} {plus}-{minus}")
+            keep(kind, value, f"{device.name} {plus}-{minus}")
 
         # junctions, positive when forward
         if polarity == "nmos":
@@ -223,8 +223,8 @@ def stress(devices, node_voltage, substrate="0"):
             value = float(np.max(volts(node[plus]) - volts(node[minus])))
             keep("junction", value, f"{device.name} {plus}-{minus}")
 
-    if "hv" not in found:
-        raise MeasureError("no sg13_hv device to rate")
+    if rating not in found:
+        raise MeasureError(f"no sg13_{rating} device to rate")
     result = {}
     for key, figure in (("hv", "hv_max_v"), ("lv", "lv_max_v"), ("junction", "junction_fwd_v")):
         if key in found:

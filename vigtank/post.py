@@ -88,6 +88,23 @@ def ratings(folder):
             print(f"* {name}: {found[name]}")
 
 
+def block_ratings(folder, raw, rating):
+    vectors = waveform.read_raw(folder / raw)
+    found = measure.stress(netlist.devices(folder / "run.sp"), lambda name: waveform.node(vectors, name), rating=rating)
+    figure(f"{rating}_max_v", found[f"{rating}_max_v"])
+    figure("junction_fwd_v", found["junction_fwd_v"])
+    for key in (rating, "junction"):
+        print(f"* {key}_where: {found[f'{key}_where']}")
+
+
+def buffer(folder):
+    block_ratings(folder, "buffer.raw", "hv")
+
+
+def prescaler(folder):
+    block_ratings(folder, "prescaler.raw", "lv")
+
+
 def imbalance(folder):
     table = waveform.read_table(folder / "imbalance.txt")
     time = table["time"]
@@ -96,7 +113,8 @@ def imbalance(folder):
     figure("imbalance_pct", measure.imbalance_pct(time, table["v(xvco.tp)"], table["v(xvco.tn)"], SETTLED))
 
 
-BENCHES = {"band": band, "filter": filter_resonance, "startup": startup, "ratings": ratings, "imbalance": imbalance}
+BENCHES = {"band": band, "filter": filter_resonance, "startup": startup, "ratings": ratings, "buffer": buffer,
+           "prescaler": prescaler, "imbalance": imbalance}
 
 
 def main(argv):

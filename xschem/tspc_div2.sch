@@ -10,7 +10,7 @@ T {y precharges while clk is low
 and evaluates x while clk is high} 500 -220 0 0 0.2 0.2 {}
 T {qb is dynamic while clk is low,
 so the next stage is clocked from q} 1000 -220 0 0 0.2 0.2 {}
-T {All L = 0.13 um. One cell serves all four
+T {Switches at L = 0.13 um. One cell serves all four
 stages, so it is sized for the first one
 at 3.2 GHz and ss_cold. M1 and M2 (1 um)
 recharge x through a two-PMOS stack
@@ -26,6 +26,12 @@ and falling edges, 35 ps at tt and
 T {M10 and M11 (1 and 0.5 um) drive the
 next stage's four 1 um clock gates
 and their wire.} 1460 180 0 0 0.2 0.2 {}
+T {M12 and M13 are MOS capacitors of about 4.5 and 3.5 fF
+on the stacked nodes. When the clock and x fall together,
+or clk and qb rise together, the two gates inject their
+charge into a node of about 2 fF, which then reached
+0.39 V beyond the rail at ss_cold. The gates of both
+stay inverted while the node sits near its resting rail.} 500 380 0 0 0.2 0.2 {}
 T {Wire estimates: 1 fF on x and y,
 1.5 fF on qb, 2 fF on q (the run to
 the next stage).} 1460 300 0 0 0.2 0.2 {}
@@ -123,3 +129,17 @@ C {lab_pin.sym} 1160 30 0 0 {name=p55 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1660 0 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1660 -30 0 0 {name=p56 lab=q}
 C {lab_pin.sym} 1660 30 0 0 {name=p57 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 100 0 0 {name=M12 l=0.35u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 780 70 0 0 {name=p58 lab=vdd}
+C {lab_pin.sym} 740 100 0 0 {name=p59 lab=stack2}
+C {lab_pin.sym} 780 130 0 0 {name=p60 lab=vdd}
+C {lab_pin.sym} 780 100 0 1 {name=p61 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -100 0 0 {name=M13 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 280 -130 0 0 {name=p62 lab=vss}
+C {lab_pin.sym} 240 -100 0 0 {name=p63 lab=stack1}
+C {lab_pin.sym} 280 -70 0 0 {name=p64 lab=vss}
+C {lab_pin.sym} 280 -100 0 1 {name=p65 lab=vss}
