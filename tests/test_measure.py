@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from vigtank.measure import (Device, MeasureError, NotOscillating, amplitude, crossings,
+from vigtank.measure import (Device, MeasureError, NotOscillating, amplitude, channel_step, crossings,
                              divide_ratio, envelope, frequency, imbalance_pct, mean_power,
                              peak_to_peak, stress, t90, worst)
 
@@ -235,3 +235,25 @@ def test_lv_block_rated_without_hv_devices():
         assert "hv_max_v" not in result
     with pytest.raises(MeasureError):
         stress([Device("xsw", "sg13_hv_nmos", "y", "0", "0", "0")], volts, rating="lv")
+
+
+# BAND STEP IN THE CHANNELS
+
+def test_channel_step_where_a_channel_lies_between_bands():
+    assert channel_step(2450.0, 2418.0, 2402.0, 2480.0) == pytest.approx(32.0)
+    assert channel_step(2495.0, 2461.0, 2402.0, 2480.0) == pytest.approx(34.0)
+    assert channel_step(2410.0, 2371.0, 2402.0, 2480.0) == pytest.approx(39.0)
+
+
+def test_channel_step_is_zero_outside_the_channels():
+    assert channel_step(2560.0, 2524.0, 2402.0, 2480.0) == 0.0
+    assert channel_step(2390.0, 2355.0, 2402.0, 2480.0) == 0.0
+
+
+def test_channel_step_refuses_swapped_bands_and_bad_values():
+    with pytest.raises(MeasureError):
+        channel_step(2418.0, 2450.0, 2402.0, 2480.0)
+    with pytest.raises(MeasureError):
+        channel_step(2450.0, 2418.0, 2480.0, 2402.0)
+    with pytest.raises(MeasureError):
+        channel_step(float("nan"), 2418.0, 2402.0, 2480.0)

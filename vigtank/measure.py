@@ -127,6 +127,20 @@ def mean_power(t, i_source, volts, start, stop=None):
     return power
 
 
+def channel_step(upper, lower, first_channel, last_channel):
+    """Step between two adjacent bands, where a channel lies between them, and 0 where none does."""
+    for value in (upper, lower, first_channel, last_channel):
+        if not math.isfinite(value):
+            raise MeasureError("a band or channel frequency is not finite")
+    if upper <= lower:
+        raise MeasureError(f"the higher band code does not tune lower: {upper:.6g} against {lower:.6g}")
+    if last_channel < first_channel:
+        raise MeasureError("the channel range is reversed")
+    if lower > last_channel or upper < first_channel:
+        return 0.0
+    return upper - lower
+
+
 def peak_to_peak(t, v, start, stop=None):
     t, v = _window(t, v, start, stop)
     return float(np.ptp(v))

@@ -53,6 +53,21 @@ def band(folder):
         figure("vtune_ripple_mv", measure.peak_to_peak(time, table["v(vtune)"], SETTLED) * 1e3)
 
 
+PLAN_SETTLED = 40e-9  # the plan deck starts from a 0.6 V kick on a 2 ns supply ramp
+CHANNELS_MHZ = (2402.0, 2480.0)
+
+
+def plan(folder):
+    code = int(setting("code"))
+    this = measure.frequency(*tank(waveform.read_table(folder / "this.txt")), PLAN_SETTLED) / 1e6
+    figure("f_mid_mhz", this)
+    if code < 7:
+        following = measure.frequency(*tank(waveform.read_table(folder / "next.txt")), PLAN_SETTLED) / 1e6
+        step = this - following
+        figure("step_mhz", step)
+        figure("channel_step_mhz", measure.channel_step(this, following, *CHANNELS_MHZ))
+
+
 STEADY_WINDOW = 20e-9  # the last 20 ns of the filter decks' transients, which their meas lines also use
 
 # The resonance search starts above the fundamental, because the tank's own
@@ -206,7 +221,7 @@ def imbalance(folder):
     figure("imbalance_pct", measure.imbalance_pct(time, table["v(xvco.tp)"], table["v(xvco.tn)"], SETTLED))
 
 
-BENCHES = {"band": band, "filter": filter_resonance, "filter_effect": filter_effect, "startup": startup,
+BENCHES = {"band": band, "plan": plan, "filter": filter_resonance, "filter_effect": filter_effect, "startup": startup,
            "ratings": ratings, "buffer": buffer, "prescaler": prescaler, "imbalance": imbalance}
 
 

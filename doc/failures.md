@@ -85,3 +85,21 @@ Figures are from the schematic unless said otherwise.
 - Symptom: at the powered operating point no peak of |Z| forms at cs. The susceptance at cs turns from inductive to capacitive at 3.14 to 3.59 GHz, against the goal of 4.6 to 5.2 GHz.
 - Cause: at the operating point both pair devices conduct, and cs sees about 0.1 S. The node's capacitance at 4.9 GHz is about 1.4 pF at tt, and it falls towards a series resonance near 6 GHz, where the pair's capacitance meets the tank's common-mode inductance. With 0.8 nH the crossing rose only to about 4.1 GHz, below about 0.7 nH the node stayed inductive up to 10 GHz, and a MIM added at cs moved the crossing lower still. A transient check at tt had shown the amplitude moving by less than 3 % between 0.6 and 2.4 nH.
 - Fix: none yet. Lf stays at 1.2 nH. The cs node also lacks the wells' junction to the substrate, which neither the kit's MOS model nor the kit's Magic extraction rules carry, and which will lower the resonance further.
+
+## Filter resonance below 2f0, attempt 2
+
+- Symptom: read on the running core, with the admittance at cs averaged over eight instants of the cycle, the susceptance turns capacitive at 2.80 to 3.46 GHz with Lf of 1.2 nH (8.88 GHz at ff_cold, code 7). With 0.3 nH the node stays inductive up to 10 GHz, with 0.6 nH it turns at 9.6 to 9.8 GHz, and with 0.9 nH at 3.7 to 4.4 GHz or near 9 GHz. A test tone injected in the running core gives the same conductance within about 10 %.
+- Cause: whichever pair device conducts ties cs to the tank, so the averaged node carries 0.08 to 0.11 S at 2f0, about twice what the plan assumed. The rest of the node's susceptance falls with frequency through the lossy common-mode path near 6 GHz, so the averaged susceptance hovers near zero from 3 to 5 GHz and no Lf gives a sharp resonance near 2f0.
+- Fix: none for the row. Lf stays at 1.2 nH, where the node's impedance at 2f0 levels off (within 4 % of that with 2 nH). At tt the filter cuts the pair's 2f0 current to a fifth (code 0) and a third (code 7) of that with cs tied to the feed. A MIM at cs with a smaller Lf would make a crossing without raising the impedance at 2f0, so it was not taken.
+
+## Prescaler stacked nodes driven past the rails
+
+- Symptom: on the prescaler's block bench, the first divider stage's lower stacked node reached -0.385 V at ss_cold and -0.387 V at the crossing ss_cold_mimlow, and -0.286 V at ff_cold in the ratings bench.
+- Cause: at 3.2 GHz, and during the narrow clock pulses of start-up, x falls at the same moment as the clock. Both stacked NMOS devices then turn off and dump their gate charge into a floating node of about 2 fF. The PMOS stack node does the same above vdd. Slower limiter edges only softened it, and a wider x pull-down made it worse (-0.398 V).
+- Fix: a MOS capacitor on each stacked node of `tspc_div2` (about 4.5 fF on the NMOS stack node to vdd, 3.5 fF on the PMOS stack node to vss). The worst junction is now 0.19 V at every locked corner and crossing.
+
+## Buffer output at the slow corners, attempt 1
+
+- Symptom: with 0.45 V of tank swing a node, the hv buffer gives 0.198 V at ss_hot and 0.193 V at ss_hot_mimlow, and 0.339 V at ss_hot even with 0.7 V a node, against the budget of 0.4 V.
+- Cause: each side of the mixer model draws its current through 500 ohm from vdd, so a 0.43 V output needs about 1.7 mA a side at the slow corner. The hv device at ss_hot is about 1.7 times weaker than at tt, and the mirror's reference falls to 0.67 of its tt value with the lower supply, the higher diode voltage and rhigh at wcs. Every hv design at 1.9 to 2.0 mA at tt gave 0.19 to 0.20 V at ss_hot, and 0.40 V there needed about 3 mA at tt with 290 to 420 fF on each tank node.
+- Fix: see attempt 2.
