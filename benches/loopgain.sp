@@ -27,10 +27,10 @@ xfeed vdd feed 0 vco_feed
 * PAIR AS IN VCO_PAIR, ITS GATES DRIVEN
 * The loop is opened at the gates. A copy of the pair with its drains and
 * sources on cs keeps the gate load on the tank.
-xdrive_p tp drive_p cs cs sg13_hv_pmos w=10u l=0.5u ng=2 m=86 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-xdrive_n tn drive_n cs cs sg13_hv_pmos w=10u l=0.5u ng=2 m=86 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-xload_p cs tn cs cs sg13_hv_pmos w=10u l=0.5u ng=2 m=86 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-xload_n cs tp cs cs sg13_hv_pmos w=10u l=0.5u ng=2 m=86 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+xdrive_p tp drive_p cs cs sg13_hv_pmos w=10u l=0.5u ng=2 m=80 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+xdrive_n tn drive_n cs cs sg13_hv_pmos w=10u l=0.5u ng=2 m=80 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+xload_p cs tn cs cs sg13_hv_pmos w=10u l=0.5u ng=2 m=80 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+xload_n cs tp cs cs sg13_hv_pmos w=10u l=0.5u ng=2 m=80 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 vdrive_p drive_p 0 dc 0 ac 0.5
 vdrive_n drive_n 0 dc 0 ac -0.5
 

@@ -21,8 +21,8 @@ xbit2d tp tn gate2 bias2 vss vco_bankbit
 xcbyp vtune vss cap_cmim w=82u l=82u
 
 * WIRE LOADS
-xwire_p tp vss cparasitic c=20f
-xwire_n tn vss cparasitic c=20f
-xwire_cs cs vss cparasitic c=15f
+xwire_p tp vss cparasitic c=50f
+xwire_n tn vss cparasitic c=50f
+xwire_cs cs vss cparasitic c=30f
 xwire_vt vtune vss cparasitic c=10f
 .ends vco_core

@@ -14,14 +14,14 @@ T {Crossing of the gate wires} 620 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -100 -140 0 0 {name=p1 lab=tp}
 C {iopin.sym} -100 -110 0 0 {name=p2 lab=tn}
 C {iopin.sym} -100 -80 0 0 {name=p3 lab=cs}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=10u ng=2 m=86 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=10u ng=2 m=80 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=1.9p ps=21.4u pd=10.8u}
 C {lab_pin.sym} 20 30 0 0 {name=p4 lab=tp}
 C {lab_pin.sym} -20 0 0 0 {name=p5 lab=tn}
 C {lab_pin.sym} 20 -30 0 0 {name=p6 lab=cs}
 C {lab_pin.sym} 20 0 0 1 {name=p7 lab=cs}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2 l=0.5u w=10u ng=2 m=86 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2 l=0.5u w=10u ng=2 m=80 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=1.9p ps=21.4u pd=10.8u}
 C {lab_pin.sym} 320 30 0 0 {name=p8 lab=tn}
