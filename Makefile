@@ -13,7 +13,7 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists test signoff pending records clean
+.PHONY: all setup netlists test signoff pending records layout clean
 all: netlists
 
 setup:
@@ -44,6 +44,18 @@ signoff: netlists
 
 pending:
 	@cat signoff/pending
+
+# LAYOUT
+# The drawn core, remade on every call because it takes seconds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/vco_core_magic.gds build/layout/vco_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco_core.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/vco_core_magic.gds || { echo "Magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/res_implants.py build/layout/vco_core_magic.gds build/layout/vco_core.gds
 
 # DESIGN RECORDS
 # Runs too long or too special for CI. Each record is generated here and committed.

@@ -16,13 +16,8 @@ xbit2c tp tn gate2 bias2 vss vco_bankbit
 xbit2d tp tn gate2 bias2 vss vco_bankbit
 
 * VTUNE BYPASS
-* The two varactors' 2f0 currents add on vtune, so 10 pF sits under the
-* devices to keep the ripple off the tuning line.
+* The two varactors' 2f0 currents add on vtune, so 10 pF beside them keeps
+* the ripple off the tuning line.
 xcbyp vtune vss cap_cmim w=82u l=82u
 
-* WIRE LOADS
-xwire_p tp vss cparasitic c=20f
-xwire_n tn vss cparasitic c=20f
-xwire_cs cs vss cparasitic c=15f
-xwire_vt vtune vss cparasitic c=10f
 .ends vco_core

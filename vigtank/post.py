@@ -96,7 +96,15 @@ def imbalance(folder):
     figure("imbalance_pct", measure.imbalance_pct(time, table["v(xvco.tp)"], table["v(xvco.tn)"], SETTLED))
 
 
-BENCHES = {"band": band, "filter": filter_resonance, "startup": startup, "ratings": ratings, "imbalance": imbalance}
+def core(folder):
+    table = waveform.read_table(folder / "core.txt")
+    time = table["time"]
+    differential = table["v(tp)"] - table["v(tn)"]
+    figure("f_mhz", measure.frequency(time, differential, SETTLED) / 1e6)
+    figure("amp_mv", measure.amplitude(time, differential, SETTLED) * 1e3)
+
+
+BENCHES = {"core": core, "band": band, "filter": filter_resonance, "startup": startup, "ratings": ratings, "imbalance": imbalance}
 
 
 def main(argv):

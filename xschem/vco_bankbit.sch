@@ -35,9 +35,3 @@ C {lab_pin.sym} 500 30 0 0 {name=p15 lab=bias}
 C {sg13g2_pr/rhigh.sym} 600 0 0 0 {name=R2 w=0.5e-6 l=12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=p16 lab=sw_n}
 C {lab_pin.sym} 600 30 0 0 {name=p17 lab=bias}
-C {sg13g2_pr/cap_cpara.sym} 750 0 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 750 -30 0 0 {name=p18 lab=sw_p}
-C {lab_pin.sym} 750 30 0 0 {name=p19 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 850 0 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 850 -30 0 0 {name=p20 lab=sw_n}
-C {lab_pin.sym} 850 30 0 0 {name=p21 lab=vss}

@@ -10,7 +10,6 @@ series resistance in each instance's gate path, so one 800 um
 device gives a gate Q near 2 at 2.4 GHz, and 10 um units near 80.
 860 um gives a loop gain of 1.53 at ss_hot and 2.17 at tt.} -120 120 0 0 0.2 0.2 {}
 T {L = 0.5 um keeps the 3.3 V hv rating} 340 -60 0 0 0.2 0.2 {}
-T {Crossing of the gate wires} 620 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -100 -140 0 0 {name=p1 lab=tp}
 C {iopin.sym} -100 -110 0 0 {name=p2 lab=tn}
 C {iopin.sym} -100 -80 0 0 {name=p3 lab=cs}
@@ -28,6 +27,3 @@ C {lab_pin.sym} 320 30 0 0 {name=p8 lab=tn}
 C {lab_pin.sym} 280 0 0 0 {name=p9 lab=tp}
 C {lab_pin.sym} 320 -30 0 0 {name=p10 lab=cs}
 C {lab_pin.sym} 320 0 0 1 {name=p11 lab=cs}
-C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C1 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=p12 lab=tp}
-C {lab_pin.sym} 600 30 0 0 {name=p13 lab=tn}

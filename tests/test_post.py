@@ -1,0 +1,46 @@
+import numpy as np
+import pytest
+
+from vigtank import post
+from vigtank.measure import MeasureError
+
+F0 = 2.4e9
+
+
+def write_core(folder, positive, negative, stop=80e-9, step=2e-12):
+    time = np.arange(0.0, stop, step)
+    rows = np.column_stack([time, positive(time), negative(time)])
+    lines = ["time v(tp) v(tn)"] + [" ".join(f"{value:.9g}" for value in row) for row in rows]
+    (folder / "core.txt").write_text("\n".join(lines) + "\n")
+
+
+def figures(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_core_of_a_known_tank(tmp_path, capsys):
+    # Unequal halves: the sum of the nodes would read 100 mV, the difference 800 mV.
+    write_core(tmp_path, lambda t: 0.35 * np.sin(2 * np.pi * F0 * t), lambda t: -0.45 * np.sin(2 * np.pi * F0 * t))
+    post.core(tmp_path)
+    found = figures(capsys)
+    assert found["f_mhz"] == pytest.approx(2400, rel=1e-4)
+    assert found["amp_mv"] == pytest.approx(800, rel=0.01)
+
+
+def test_core_reads_only_the_settled_swing(tmp_path, capsys):
+    def swing(t):
+        return np.where(t < 50e-9, 0.1, 0.3) * np.sin(2 * np.pi * F0 * t)
+    write_core(tmp_path, swing, lambda t: -swing(t))
+    post.core(tmp_path)
+    assert figures(capsys)["amp_mv"] == pytest.approx(600, rel=0.01)
+
+
+def test_core_that_does_not_oscillate_fails(tmp_path):
+    write_core(tmp_path, lambda t: 0.6 + 0 * t, lambda t: 0.6 + 0 * t)
+    with pytest.raises(MeasureError):
+        post.core(tmp_path)
+
+
+def test_core_without_its_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.core(tmp_path)
