@@ -57,6 +57,10 @@ layout:
 	@test -s build/layout/vco_core_magic.gds || { echo "Magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/res_implants.py build/layout/vco_core_magic.gds build/layout/vco_core.gds
 
+# Picture of the drawn core, generated here and committed
+doc/layout_vco_core.png: layout/core_png.py layout
+	$(KLAYOUT_PYTHON) layout/core_png.py build/layout/vco_core.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@
+
 # DESIGN RECORDS
 # Runs too long or too special for CI. Each record is generated here and committed.
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot

@@ -133,33 +133,36 @@ proc mos_row {device w l nf source_vias drain_vias gate_vias connected} {
         viadrn $drain_vias viagate $gate_vias doports 0 full_metal 1
 }
 
-# Metal3 bands of a row, from its centre line: the half height of the middle
-# band, then the inner and outer edges of the tank bands, which cover the
-# gate pads and the drain vias next to them.
+# Bands of a row, from its centre line: the half height of the middle band
+# on Metal2, then the inner and outer edges of the tank bands on Metal3,
+# which cover the gate pads and the drain vias next to them.
 proc bands {w} {
     list [expr {0.09 * $w}] [expr {$w / 2.0 - 0.95}] [expr {[pad_y $w] + 0.28}]
 }
 
-# Gate pads get Metal2 lengthened outward to its minimum area, and a via up
-# to the band over them where the gate belongs to that band.
+# Gate pads are widened in Metal1 to its minimum area. Only where the gate
+# belongs to the band above the pad do Metal2 and vias climb to it.
 proc gate_pad {x y w l side via} {
-    set half [expr {($l - 0.22) / 2.0}]
+    set half [expr {max(($l - 0.04) / 2.0, 0.29)}]
     set centre [pad_y $w]
-    rect m2 [expr {$x - $half}] [expr {$y + $side * ($centre - 0.145)}] \
-        [expr {$x + $half}] [expr {$y + $side * ($centre + 0.38)}]
+    set reach [expr {$via ? 0.105 : 0.08}]
+    rect m1 [expr {$x - $half}] [expr {$y + $side * ($centre - $reach)}] [expr {$x + $half}] [expr {$y + $side * ($centre + $reach)}]
     if {$via} {
-        rect via2 [expr {$x - 0.1}] [expr {$y + $side * ($centre - 0.02)}] \
-            [expr {$x + 0.1}] [expr {$y + $side * ($centre + 0.18)}]
+        rect m2 [expr {$x - 0.14}] [expr {$y + $side * ($centre - 0.145)}] [expr {$x + 0.14}] [expr {$y + $side * ($centre + 0.38)}]
+        rect via1 [expr {$x - 0.1}] [expr {$y + $side * ($centre - 0.1)}] [expr {$x + 0.1}] [expr {$y + $side * ($centre + 0.1)}]
+        rect via2 [expr {$x - 0.1}] [expr {$y + $side * ($centre - 0.02)}] [expr {$x + 0.1}] [expr {$y + $side * ($centre + 0.18)}]
     }
 }
 
 # A source or drain strip reaches its band through Metal2 only where the
 # via is, which keeps the strips' coupling to each other low.
-proc strip_via {x y0 y1} {
+proc strip_via {x y0 y1 {up 1}} {
     lassign [lsort -real [list $y0 $y1]] y0 y1
     rect m2 [expr {$x - 0.1}] [expr {$y0 - 0.05}] [expr {$x + 0.1}] [expr {$y1 + 0.05}]
     rect via1 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y1
-    rect via2 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y1
+    if {$up} {
+        rect via2 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y1
+    }
 }
 
 # Dummy gates and end strips tie to the guard ring in Metal1.
@@ -171,7 +174,7 @@ proc tie_row_ends {y w nf l} {
         rect m1 [expr {$side * ($inner + 0.1)}] [expr {$y - 0.4}] $strip [expr {$y + 0.4}]
         set gate [expr {$side * abs([gate_x 0 $nf $l])}]
         foreach vertical {-1 1} {
-            rect m1 [expr {$gate - 0.215}] [expr {$y + $vertical * ($pad + 0.08)}] \
+            rect m1 [expr {$gate - 0.215}] [expr {$y + $vertical * $pad}] \
                 [expr {$gate + 0.215}] [expr {$y + $vertical * ($pad + 0.35)}]
         }
     }
@@ -216,7 +219,7 @@ proc line_x {name} {
 # Unit a has its drain on tp and its gates on tn, unit b the reverse. The
 # tn band lies above the channel in even rows and below it in odd rows, so
 # facing bands of neighbouring rows are one net and merge.
-set pair_cell [mos_row sg13_hv_pmos $pair_finger_w $pair_l $pair_nf 0 0 100 0]
+set pair_cell [mos_row sg13_hv_pmos $pair_finger_w $pair_l $pair_nf 0 0 0 0]
 lassign [bands $pair_finger_w] middle inner outer
 set h [expr {$pair_finger_w / 2.0}]
 set pair_top 0.0
@@ -240,7 +243,7 @@ foreach letters $pair_pattern {
     for {set j 0} {$j <= $nf} {incr j} {
         set x [strip_x $j $nf $pair_l]
         if {$j % 2 || $j == 0 || $j == $nf} {
-            strip_via $x [expr {$y + 0.1 - $middle}] [expr {$y + $middle - 0.1}]
+            strip_via $x [expr {$y + 0.1 - $middle}] [expr {$y + $middle - 0.1}] 0
         } else {
             set side [expr {[lindex $letters [expr {$j / 2 - 1}]] eq "a" ? -$flip : $flip}]
             strip_via $x [expr {$y + $side * ($h - 0.9)}] [expr {$y + $side * ($h - 0.2)}]
@@ -256,11 +259,10 @@ foreach letters $pair_pattern {
         rect via3 [expr {$strap - $bus_w / 2.0 + 0.06}] [expr {$y + $side * ($inner + 0.06)}] \
             [expr {$strap + $bus_w / 2.0 - 0.06}] [expr {$y + $side * ($far - 0.06)}]
     }
-    rect m3 [expr {-$cs_strap_x - $strap_w / 2.0}] [expr {$y - $middle}] [expr {$cs_strap_x + $strap_w / 2.0}] [expr {$y + $middle}]
+    rect m2 [expr {-$cs_strap_x - $strap_w / 2.0}] [expr {$y - $middle}] [expr {$cs_strap_x + $strap_w / 2.0}] [expr {$y + $middle}]
     foreach side {-1 1} {
-        set near [expr {$side * ($cs_strap_x - $strap_w / 2.0 + 0.06)}]
-        set far [expr {$side * ($cs_strap_x + $strap_w / 2.0 - 0.06)}]
-        rect via3 $near [expr {$y - $middle + 0.06}] $far [expr {$y + $middle - 0.06}]
+        stack [expr {$side * ($cs_strap_x - $strap_w / 2.0)}] [expr {$y - $middle}] \
+            [expr {$side * ($cs_strap_x + $strap_w / 2.0)}] [expr {$y + $middle}] 2 4
     }
     incr row
 }
@@ -404,7 +406,7 @@ set bank_bottom [expr {$bank_top - ($slot - 1) * $unit_pitch + $unit_mid - $mim_
 # VARACTORS
 # Gate a is on tp and gate b on tn, and rows mirror as in the pair. Source,
 # drain and well are vtune. The tank bands only cover the gate pads.
-set var_cell [mos_row sg13_hv_pmos $var_finger_w $var_l $var_nf 0 0 100 0]
+set var_cell [mos_row sg13_hv_pmos $var_finger_w $var_l $var_nf 0 0 0 0]
 lassign [bands $var_finger_w] middle inner outer
 set inner [expr {[pad_y $var_finger_w] - 0.55}]
 set var_top [expr {$bank_bottom - $block_gap - $outer}]
@@ -424,7 +426,7 @@ foreach letters $var_pattern {
         gate_pad $x $y $var_finger_w $var_l -1 [expr {$side == -1}]
     }
     for {set j 0} {$j <= $nf} {incr j} {
-        strip_via [strip_x $j $nf $var_l] [expr {$y + 0.1 - $middle}] [expr {$y + $middle - 0.1}]
+        strip_via [strip_x $j $nf $var_l] [expr {$y + 0.1 - $middle}] [expr {$y + $middle - 0.1}] 0
     }
     tie_row_ends $y $var_finger_w $nf $var_l
 
@@ -437,10 +439,10 @@ foreach letters $var_pattern {
         set reach [expr {max(($far - $inner) / 2.0, 0.8)}]
         stack [expr {$strap - $bus_w / 2.0}] [expr {$centre - $reach}] [expr {$strap + $bus_w / 2.0}] [expr {$centre + $reach}] 3 6
     }
-    rect m3 [expr {-$var_half}] [expr {$y - $middle}] $var_half [expr {$y + $middle}]
+    rect m2 [expr {-$var_half}] [expr {$y - $middle}] $var_half [expr {$y + $middle}]
     foreach side {-1 1} {
         set x [expr {$side * $vtune_x}]
-        rect via3 [expr {$x - 0.94}] [expr {$y - $middle + 0.06}] [expr {$x + 0.94}] [expr {$y + $middle - 0.06}]
+        stack [expr {$x - 1.0}] [expr {$y - $middle}] [expr {$x + 1.0}] [expr {$y + $middle}] 2 4
     }
     incr row
 }
