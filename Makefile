@@ -21,7 +21,7 @@ setup:
 	if [ -n "$$missing" ]; then \
 	    DEBIAN_FRONTEND=noninteractive apt-get update -q && \
 	    DEBIAN_FRONTEND=noninteractive apt-get install -y -q $$missing; fi
-	@for tool in xschem ngspice signoff; do \
+	@for tool in xschem ngspice magic signoff; do \
 	    command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@mkdir -p build/bin
 	ln -sf /usr/bin/python3 build/bin/python3
@@ -38,7 +38,7 @@ build/netlist/%.spice: xschem/%.sch
 test: netlists
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || exit 1; done
 

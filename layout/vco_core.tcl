@@ -127,10 +127,16 @@ proc ring_inner_m1 {nf l} {expr {[diff_half $nf $l] + [rule diff_spacing] + [rul
 proc ring_outer {nf l} {expr {[diff_half $nf $l] + [rule diff_spacing] + 2 * [rule diff_surround] + [rule contact_size]}}
 proc ring_outer_y {w} {expr {[pad_y $w] + 0.52}}
 
+# One generator cell for each set of parameters, made on first use.
 proc mos_row {device w l nf source_vias drain_vias gate_vias connected} {
-    magic::gencell_makecell sg13g2::$device w $w l $l nf $nf m 1 guard 1 \
-        conn_gates $connected gate_ring 0 topc 1 botc 1 viasrc $source_vias \
-        viadrn $drain_vias viagate $gate_vias doports 0 full_metal 1
+    global row_cells
+    set key [list $device $w $l $nf $source_vias $drain_vias $gate_vias $connected]
+    if {![dict exists $row_cells $key]} {
+        dict set row_cells $key [magic::gencell_makecell sg13g2::$device w $w l $l nf $nf m 1 guard 1 \
+            conn_gates $connected gate_ring 0 topc 1 botc 1 viasrc $source_vias \
+            viadrn $drain_vias viagate $gate_vias doports 0 full_metal 1]
+    }
+    dict get $row_cells $key
 }
 
 # Bands of a row, from its centre line: the half height of the middle band
@@ -184,6 +190,7 @@ proc tie_row_ends {y w nf l} {
 drc off
 cellname create vco_core
 load vco_core
+set row_cells [dict create]
 
 set pair_pattern [interleave $pair_units $pair_rows]
 set var_pattern [interleave $var_units $var_rows]
@@ -219,7 +226,6 @@ proc line_x {name} {
 # Unit a has its drain on tp and its gates on tn, unit b the reverse. The
 # tn band lies above the channel in even rows and below it in odd rows, so
 # facing bands of neighbouring rows are one net and merge.
-set pair_cell [mos_row sg13_hv_pmos $pair_finger_w $pair_l $pair_nf 0 0 0 0]
 lassign [bands $pair_finger_w] middle inner outer
 set h [expr {$pair_finger_w / 2.0}]
 set pair_top 0.0
@@ -230,8 +236,7 @@ foreach letters $pair_pattern {
     set y [expr {$pair_top - $row * $row_pitch}]
     set flip [expr {$row % 2 ? -1 : 1}]
     set nf [expr {2 * [llength $letters] + 2}]
-    if {$nf != $pair_nf} {error "pair rows must be equal: $nf against $pair_nf fingers"}
-    place $pair_cell 0 $y
+    place [mos_row sg13_hv_pmos $pair_finger_w $pair_l $nf 0 0 0 0] 0 $y
 
     for {set i 0} {$i < $nf} {incr i} {
         set x [gate_x $i $nf $pair_l]
@@ -404,9 +409,10 @@ foreach bit $bank_slots {
 set bank_bottom [expr {$bank_top - ($slot - 1) * $unit_pitch + $unit_mid - $mim_plate / 2.0}]
 
 # VARACTORS
-# Gate a is on tp and gate b on tn, and rows mirror as in the pair. Source,
-# drain and well are vtune. The tank bands only cover the gate pads.
-set var_cell [mos_row sg13_hv_pmos $var_finger_w $var_l $var_nf 0 0 0 0]
+# Gate a is on tp and gate b on tn. Source, drain and well are vtune. The
+# tank bands only cover the gate pads. Rows mirror the other way round from
+# the pair's, so the outer bands are tp here and tn there, and the two nets
+# see the same substrate around them.
 lassign [bands $var_finger_w] middle inner outer
 set inner [expr {[pad_y $var_finger_w] - 0.55}]
 set var_top [expr {$bank_bottom - $block_gap - $outer}]
@@ -414,10 +420,9 @@ set tank_x [dict create tp [list [expr {-$bus_out}] $var_half] tn [list [expr {-
 set row 0
 foreach letters $var_pattern {
     set y [expr {$var_top - $row * $row_pitch}]
-    set flip [expr {$row % 2 ? -1 : 1}]
+    set flip [expr {$row % 2 ? 1 : -1}]
     set nf [expr {[llength $letters] + 2}]
-    if {$nf != $var_nf} {error "varactor rows must be equal: $nf against $var_nf fingers"}
-    place $var_cell 0 $y
+    place [mos_row sg13_hv_pmos $var_finger_w $var_l $nf 0 0 0 0] 0 $y
     for {set i 0} {$i < $nf} {incr i} {
         set x [gate_x $i $nf $var_l]
         set letter [expr {$i == 0 || $i == $nf - 1 ? "" : [lindex $letters [expr {$i - 1}]]}]
