@@ -13,7 +13,7 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists test signoff pending records clean
+.PHONY: all setup netlists test signoff pending records layout clean
 all: netlists
 
 setup:
@@ -21,7 +21,7 @@ setup:
 	if [ -n "$$missing" ]; then \
 	    DEBIAN_FRONTEND=noninteractive apt-get update -q && \
 	    DEBIAN_FRONTEND=noninteractive apt-get install -y -q $$missing; fi
-	@for tool in xschem ngspice signoff; do \
+	@for tool in xschem ngspice magic signoff; do \
 	    command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@mkdir -p build/bin
 	ln -sf /usr/bin/python3 build/bin/python3
@@ -38,12 +38,28 @@ build/netlist/%.spice: xschem/%.sch
 test: netlists
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || exit 1; done
 
 pending:
 	@cat signoff/pending
+
+# LAYOUT
+# The drawn core, remade on every call because it takes seconds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/vco_core_magic.gds build/layout/vco_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco_core.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/vco_core_magic.gds || { echo "Magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/res_implants.py build/layout/vco_core_magic.gds build/layout/vco_core.gds
+
+# Picture of the drawn core, generated here and committed
+doc/layout_vco_core.png: layout/core_png.py layout
+	$(KLAYOUT_PYTHON) layout/core_png.py build/layout/vco_core.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@
 
 # DESIGN RECORDS
 # Runs too long or too special for CI. Each record is generated here and committed.
