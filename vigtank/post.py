@@ -184,14 +184,16 @@ def ratings(folder):
 def block_ratings(folder, raw, rating):
     vectors = waveform.read_raw(folder / raw)
     found = measure.stress(netlist.devices(folder / "run.sp"), lambda name: waveform.node(vectors, name), rating=rating)
-    figure(f"{rating}_max_v", found[f"{rating}_max_v"])
+    kinds = [kind for kind in ("hv", "lv") if f"{kind}_max_v" in found]
+    for kind in kinds:
+        figure(f"{kind}_max_v", found[f"{kind}_max_v"])
     figure("junction_fwd_v", found["junction_fwd_v"])
-    for key in (rating, "junction"):
+    for key in kinds + ["junction"]:
         print(f"* {key}_where: {found[f'{key}_where']}")
 
 
 def buffer(folder):
-    block_ratings(folder, "buffer.raw", "hv")
+    block_ratings(folder, "buffer.raw", "lv")
 
 
 def prescaler(folder):
