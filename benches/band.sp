@@ -1,8 +1,10 @@
 vigtank band: both tuning ends of one band code and the next band's top
-.param code=0 step=0 vt=0.2
+.param code=0 step=0 vt=0.2 ramp=2n
 .include drivers.inc
 
-.ic v(xvco.tp)=0.5m v(xvco.tn)=-0.5m
+* Only settled figures are read here, so the supply rises in 2 ns and the
+* tank starts from 0.6 V differential. The startup bench covers the ramp.
+.ic v(xvco.tp)=0.3 v(xvco.tn)=-0.3
 .option method=gear reltol=1e-4 vntol=1n
 
 .control
@@ -11,20 +13,20 @@ set wr_vecnames
 
 * THIS BAND AT 0.2 V AND 1.0 V, NEXT BAND AT 0.2 V
 save v(xvco.tp) v(xvco.tn) v(lo_p) v(lo_n) v(div16) v(vtune) i(vsup)
-tran 5p 100n 0 5p uic
+tran 5p 75n 0 5p uic
 wrdata top.txt v(xvco.tp) v(xvco.tn) v(lo_p) v(lo_n) v(div16) v(vtune) i(vsup)
 
 alterparam vt=1.0
 reset
 save v(xvco.tp) v(xvco.tn) v(lo_p) v(lo_n) v(div16) v(vtune) i(vsup)
-tran 5p 100n 0 5p uic
+tran 5p 75n 0 5p uic
 wrdata bottom.txt v(xvco.tp) v(xvco.tn) v(lo_p) v(lo_n) v(div16) v(vtune) i(vsup)
 
 alterparam vt=0.2
 alterparam step=1
 reset
 save v(xvco.tp) v(xvco.tn) v(div16) i(vsup)
-tran 5p 100n 0 5p uic
+tran 5p 75n 0 5p uic
 wrdata next.txt v(xvco.tp) v(xvco.tn) v(div16) i(vsup)
 .endc
 .end

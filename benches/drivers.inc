@@ -2,8 +2,8 @@
 .include ../spice/mixer_load.spice
 .include controls.inc
 
-* SUPPLY, 10 NS RAMP
-vsup vsrc 0 dc {vdd} pwl(0 0 10n {vdd})
+* SUPPLY, RAMP SET BY THE DECK
+vsup vsrc 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 rsup vsrc vdd 0.1
 
 * VCO AND ITS LOADS

@@ -1,5 +1,5 @@
 vigtank imbalance: amplitude of each tank node, band code 7 at 1.0 V, one mismatch sample
-.param code=7 step=0 vt=1.0
+.param code=7 step=0 vt=1.0 ramp=10n
 .include drivers.inc
 
 .ic v(xvco.tp)=0.5m v(xvco.tn)=-0.5m

@@ -1,5 +1,5 @@
 vigtank startup: t90 from the start of a 10 ns supply ramp, 1 mV differential seed
-.param code=0 step=0 vt=0.6
+.param code=0 step=0 vt=0.6 ramp=10n
 .include drivers.inc
 
 * The seed is set at t = 0, before the supply ramp, and decays while the pair

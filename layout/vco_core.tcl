@@ -1,6 +1,6 @@
 # SIZES
 # Every count and size of the drawn core, as in the schematics.
-set pair_units 86             ;# 10/0.5 units of two fingers, each side
+set pair_units 80             ;# 10/0.5 units of two fingers, each side
 set pair_finger_w 5.0
 set pair_l 0.5
 set pair_rows 4

@@ -3,6 +3,6 @@
 * fed it at ff_cold. 20 pF keeps the feed an AC ground well below the
 * filter's resonance.
 .subckt vco_feed vdd feed vss
-xr vdd feed vss rppd w=54u l=4.8u b=0
+xr vdd feed vss rppd w=54u l=6u b=0
 xc feed vss cap_cmim w=115u l=115u
 .ends vco_feed

@@ -9,6 +9,7 @@ import numpy as np
 from . import measure, netlist, waveform
 
 SETTLED = 55e-9  # after the 10 ns supply ramp the core needs up to 45 ns at ss_hot to reach full swing
+KICKED = 40e-9  # the band and plan decks start from a 0.6 V kick on a 2 ns supply ramp
 TUNING_SPAN = 0.8  # 0.2 V to 1.0 V
 
 
@@ -34,35 +35,34 @@ def band(folder):
     vdd = setting("vdd")
     runs = {name: waveform.read_table(folder / f"{name}.txt") for name in ("top", "bottom", "next")}
 
-    frequency = {name: measure.frequency(*tank(table), SETTLED) for name, table in runs.items()}
+    frequency = {name: measure.frequency(*tank(table), KICKED) for name, table in runs.items()}
     figure("f_top_mhz", frequency["top"] / 1e6)
     figure("f_bot_mhz", frequency["bottom"] / 1e6)
     figure("kvco_mhz_v", (frequency["top"] - frequency["bottom"]) / 1e6 / TUNING_SPAN)
     if code < 7:
         figure("overlap_mhz", (frequency["next"] - frequency["bottom"]) / 1e6)
 
-    amplitudes = [measure.amplitude(*tank(runs[name]), SETTLED) for name in ("top", "bottom")]
+    amplitudes = [measure.amplitude(*tank(runs[name]), KICKED) for name in ("top", "bottom")]
     figure("amp_mv", min(amplitudes) * 1e3)
 
     for name in ("top", "bottom"):
         table = runs[name]
         time, differential = tank(table)
-        figure("div_ratio", measure.divide_ratio(time, differential, table["v(div16)"], SETTLED))
-        figure("power_mw", measure.mean_power(time, table["i(vsup)"], vdd, SETTLED) * 1e3)
-        figure("lo_mv", min(measure.amplitude(time, table[node] - vdd, SETTLED) for node in ("v(lo_p)", "v(lo_n)")) * 1e3)
-        figure("vtune_ripple_mv", measure.peak_to_peak(time, table["v(vtune)"], SETTLED) * 1e3)
+        figure("div_ratio", measure.divide_ratio(time, differential, table["v(div16)"], KICKED))
+        figure("power_mw", measure.mean_power(time, table["i(vsup)"], vdd, KICKED) * 1e3)
+        figure("lo_mv", min(measure.amplitude(time, table[node] - vdd, KICKED) for node in ("v(lo_p)", "v(lo_n)")) * 1e3)
+        figure("vtune_ripple_mv", measure.peak_to_peak(time, table["v(vtune)"], KICKED) * 1e3)
 
 
-PLAN_SETTLED = 40e-9  # the plan deck starts from a 0.6 V kick on a 2 ns supply ramp
 CHANNELS_MHZ = (2402.0, 2480.0)
 
 
 def plan(folder):
     code = int(setting("code"))
-    this = measure.frequency(*tank(waveform.read_table(folder / "this.txt")), PLAN_SETTLED) / 1e6
+    this = measure.frequency(*tank(waveform.read_table(folder / "this.txt")), KICKED) / 1e6
     figure("f_mid_mhz", this)
     if code < 7:
-        following = measure.frequency(*tank(waveform.read_table(folder / "next.txt")), PLAN_SETTLED) / 1e6
+        following = measure.frequency(*tank(waveform.read_table(folder / "next.txt")), KICKED) / 1e6
         step = this - following
         figure("step_mhz", step)
         figure("channel_step_mhz", measure.channel_step(this, following, *CHANNELS_MHZ))
