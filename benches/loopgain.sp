@@ -1,4 +1,4 @@
-vigtank loopgain: small-signal loop gain of the pair, broken at its gates, at the operating point
+vigtank loopgain: small-signal loop gain of the pair, broken at its gates, at the operating point, schematic without wiring
 .include ../build/netlist/vco_varactor.spice
 .include ../build/netlist/vco_bankbit.spice
 .include ../build/netlist/vco_buffer.spice
@@ -27,10 +27,10 @@ xfeed vdd feed 0 vco_feed
 * PAIR AS IN VCO_PAIR, ITS GATES DRIVEN
 * The loop is opened at the gates. A copy of the pair with its drains and
 * sources on cs keeps the gate load on the tank.
-xdrive_p tp drive_p cs cs sg13_hv_pmos w=10u l=0.5u ng=2 m=80 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-xdrive_n tn drive_n cs cs sg13_hv_pmos w=10u l=0.5u ng=2 m=80 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-xload_p cs tn cs cs sg13_hv_pmos w=10u l=0.5u ng=2 m=80 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-xload_n cs tp cs cs sg13_hv_pmos w=10u l=0.5u ng=2 m=80 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+xdrive_p tp drive_p cs cs sg13_hv_pmos w=10u l=0.5u ng=2 m=96 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+xdrive_n tn drive_n cs cs sg13_hv_pmos w=10u l=0.5u ng=2 m=96 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+xload_p cs tn cs cs sg13_hv_pmos w=10u l=0.5u ng=2 m=96 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+xload_n cs tp cs cs sg13_hv_pmos w=10u l=0.5u ng=2 m=96 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 vdrive_p drive_p 0 dc 0 ac 0.5
 vdrive_n drive_n 0 dc 0 ac -0.5
 
@@ -44,8 +44,9 @@ xbit2b tp tn gate2 bias2 0 vco_bankbit
 xbit2c tp tn gate2 bias2 0 vco_bankbit
 xbit2d tp tn gate2 bias2 0 vco_bankbit
 xcbyp vtune 0 cap_cmim w=82u l=82u
-xwire_p tp 0 cparasitic c=20f
-xwire_n tn 0 cparasitic c=20f
+xcfix_p tp 0 cap_cmim w=12u l=12u
+xcfix_n tn 0 cap_cmim w=12u l=12u
+xwell cs 0 ddnwpsub w=84u l=34u
 xbuf tp tn lo_p lo_n vdd 0 vco_buffer
 xmix lo_p lo_n vdd mixer_load
 

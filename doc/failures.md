@@ -103,3 +103,49 @@ Figures are from the schematic unless said otherwise.
 - Symptom: with 0.45 V of tank swing a node, the hv buffer gives 0.198 V at ss_hot and 0.193 V at ss_hot_mimlow, and 0.339 V at ss_hot even with 0.7 V a node, against the budget of 0.4 V.
 - Cause: each side of the mixer model draws its current through 500 ohm from vdd, so a 0.43 V output needs about 1.7 mA a side at the slow corner. The hv device at ss_hot is about 1.7 times weaker than at tt, and the mirror's reference falls to 0.67 of its tt value with the lower supply, the higher diode voltage and rhigh at wcs. Every hv design at 1.9 to 2.0 mA at tt gave 0.19 to 0.20 V at ss_hot, and 0.40 V there needed about 3 mA at tt with 290 to 420 fF on each tank node.
 - Fix: see attempt 2.
+
+## Buffer output at the slow corners, attempt 2
+
+- Symptom: with an sg13_hv NMOS cascode above an sg13_lv input, the output was 0.11 to 0.15 V at ss_hot.
+- Cause: the hv threshold takes the headroom at 1.14 V.
+- Fix: sg13_lv input pair (48/0.13) under sg13_lv cascodes (24/0.13) with their gates at vdd. The cascodes hold the input devices at or below 1.13 V during start-up at ff_cold, where an unprotected lv input would see 1.85 V (design review R7). On its bench the buffer gives at least 0.406 V at every corner and crossing for 0.45 V of tank swing a node, at 2.65 mA at tt. The aim of 0.43 V would need about 2.8 mA, because at the current peak the cascode's drop pushes the input into triode.
+
+## Start-up seeded by the old buffer
+
+- Symptom: with the cascoded buffer, t90 at ss_hot, code 7 rose from 45.9 to 50.9 ns on the schematic, and at ss_cold from 37.9 to 42.5 ns.
+- Cause: the old hv pair's gate-drain capacitance coupled the unequal output loads (the prescaler hangs on lo_p only) back into the tank during the supply ramp, a differential kick about 20 times larger than what is left of the 1 mV seed. The cascodes remove that path. With no buffer at all the core gave 49.3 ns, so the core itself had no margin.
+- Fix: in the core, with the pair at 96 units and the plan re-centred on the extracted core (see below).
+
+## Loop-gain bench overstating the start-up gain
+
+- Symptom: the small-signal loop gain at the operating point rose from 1.53 to 1.67 at ss_hot, code 7, when the bank switches doubled, yet t90 in the transient grew from 41 to 51 ns with the bank MIMs enlarged to keep the span.
+- Cause: the larger MIMs lower the code 7 frequency, and the tank's parallel resistance falls with the square of frequency, while the AC run reads the gain where the loop phase crosses zero and missed the part of the growth rate that the bank's series loss takes. The transient's growth rate between 1 and 100 uV is the figure that follows t90.
+- Fix: the core was sized from transient start-up runs at ss_hot, code 7. The loop-gain record is kept as a schematic-level reference only.
+
+## Extracted core 6.5 % above the schematic
+
+- Symptom: the first extraction of the drawn core oscillated at 2510 MHz at tt, code 7, against 2357 MHz on the schematic.
+- Cause: Magic writes `pre_layout=0` on the extracted hv MOS, which takes the gate overlap and fringe capacitances out of the model and leaves them to the extraction. What Magic finds in their place is about 11 % less tank capacitance than the schematic's model assumed.
+- Fix: the frequency plan is now designed on the extracted core (the `extracted` key of `vco_core` in both models configurations), with the pair at 96 units, the bank unit MIMs at 12.2 um and a fixed 12 um MIM on each tank node.
+
+## Extracted core forty times slower
+
+- Symptom: one transient of the core with its tank took 4 minutes on the extracted netlist against 6 s on the schematic.
+- Cause: Magic writes every finger as its own instance, 829 of them, where the schematic has one instance with m= per device.
+- Fix: `vigtank.reduce` merges identical parallel fingers (same nets, size and junction areas, drain and source swapped with their own areas) into one instance with m=, and keeps every extracted capacitor. The sign-off takes that file as the core's `extracted` netlist after checking it against the schematic and against Magic's capacitance. A bench on it runs about 2 times slower than on the schematic.
+
+## Drawn core: LVS and DRC on the way
+
+- LVS refused the schematic while its leaf cells held estimated wire loads (`cparasitic`), which the sign-off's own compare treats as ideal elements. The wire loads left the drawn block's schematic.
+- M2.b (672 errors): with connected gates and full strip vias, the NMOS generator put its gate Metal2 bars 0.15 um from the strip ends. The switches use 90 % strip vias.
+- M2.d: the rhigh generator's Metal2 pads are 0.133 um2, under the 0.144 um2 minimum. They were lengthened.
+- TGO.b: the switches' thick oxide came within 0.27 um of the resistors' guard rings. The rings moved to 0.6 um.
+- MIM.g: an 82 x 82 um MIM is over the 5625 um2 a device. The bypass is two 41 x 82 um pieces with joined plates.
+- V3.b1 and V4.b1: via arrays over three cuts wide need more space between cuts. Stacks stay three cuts across.
+- Varactor gates floating in LVS: 0.83 um stacks left TopVia1 too small for any cut. Stacks are at least 1.6 um high.
+
+## Wiring of the drawn core over its budget
+
+- Symptom: 544 fF on each tank node in the first draw, against the budget of 60 fF of wiring.
+- Cause: full-height Metal2 on every strip and wide Metal3 bands 0.35 um apart, and on top of that the generator devices' own gate-to-well and strip coupling (about 273 fF a tank node and 309 fF on cs before any wiring).
+- Fix: Metal2 only where vias need it, narrower bands, alternate rows mirrored so that facing bands share a net, and cs and vtune bands on Metal2. The drawn wiring came down to about 100 fF a tank node and 93 fF on cs, still over the budget. tp and tn agree within 0.4 %.
