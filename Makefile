@@ -13,7 +13,7 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists test signoff pending records layout clean
+.PHONY: all setup netlists test signoff pending records layout extracted clean
 all: netlists
 
 setup:
@@ -56,6 +56,11 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco_core.tcl < /dev/null > magic.log 2>&1
 	@test -s build/layout/vco_core_magic.gds || { echo "Magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/res_implants.py build/layout/vco_core_magic.gds build/layout/vco_core.gds
+
+# Extracted core, and a copy with each device's parallel fingers in one instance
+extracted: netlists layout
+	signoff extract signoff/vco_core.toml vco_core
+	$(PYTHON) -m vigtank.reduce build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
 
 # Picture of the drawn core, generated here and committed
 doc/layout_vco_core.png: layout/core_png.py layout

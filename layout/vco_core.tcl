@@ -1,6 +1,6 @@
 # SIZES
 # Every count and size of the drawn core, as in the schematics.
-set pair_units 86             ;# 10/0.5 units of two fingers, each side
+set pair_units 96             ;# 10/0.5 units of two fingers, each side
 set pair_finger_w 5.0
 set pair_l 0.5
 set pair_rows 4
@@ -9,7 +9,8 @@ set var_finger_w 5.0
 set var_l 0.5
 set var_rows 2
 set bank_bits {1 2 4}         ;# unit cells of bit0, bit1 and bit2
-set bank_mim 11.2             ;# each side of a unit cell
+set bank_mim 12.2             ;# each side of a unit cell
+set fixed_mim 12.0            ;# each side, one on each tank node
 set switch_finger_w 5.0
 set switch_l 0.6
 set switch_fingers 11         ;# odd, so a copy mirrors onto itself with sw_p and sw_n swapped
@@ -408,6 +409,25 @@ foreach bit $bank_slots {
 }
 set bank_bottom [expr {$bank_top - ($slot - 1) * $unit_pitch + $unit_mid - $mim_plate / 2.0}]
 
+# FIXED MIM
+# One on each tank node, against the buses like a bank unit's pair. The
+# bottom plates join across the axis in Metal5, so the differential current
+# passes between them, and only the common mode goes down the vss line.
+set fixed_cell [magic::gencell_makecell sg13g2::cap_cmim w $fixed_mim l $fixed_mim nx 1 ny 1 doports 0]
+set fixed_plate [expr {$fixed_mim + 1.2}]
+set fixed_x [expr {$bus_in - 0.6 - $fixed_plate / 2.0}]
+set fixed_top [expr {$bank_bottom - $block_gap}]
+set fixed_bottom [expr {$fixed_top - $fixed_plate}]
+set fixed_y [expr {($fixed_top + $fixed_bottom) / 2.0}]
+foreach side {-1 1} {
+    place $fixed_cell [expr {$side * $fixed_x}] $fixed_y
+    rect m6 [expr {$side * $bus_in}] [expr {$fixed_y - $fixed_mim / 2.0 + 0.2}] \
+        [expr {$side * ($fixed_x + $fixed_mim / 2.0 - 0.3)}] [expr {$fixed_y + $fixed_mim / 2.0 - 0.2}]
+}
+rect m5 [expr {-$fixed_x}] $fixed_bottom $fixed_x $fixed_top
+set x [line_x vss]
+rect via4 [expr {$x - $line_w / 2.0 + 0.02}] [expr {$fixed_bottom + 1.0}] [expr {$x + $line_w / 2.0 - 0.02}] [expr {$fixed_top - 1.0}]
+
 # VARACTORS
 # Gate a is on tp and gate b on tn. Source, drain and well are vtune. The
 # tank bands only cover the gate pads. Rows mirror the other way round from
@@ -415,7 +435,7 @@ set bank_bottom [expr {$bank_top - ($slot - 1) * $unit_pitch + $unit_mid - $mim_
 # see the same substrate around them.
 lassign [bands $var_finger_w] middle inner outer
 set inner [expr {[pad_y $var_finger_w] - 0.55}]
-set var_top [expr {$bank_bottom - $block_gap - $outer}]
+set var_top [expr {$fixed_bottom - $block_gap - $outer}]
 set tank_x [dict create tp [list [expr {-$bus_out}] $var_half] tn [list [expr {-$var_half}] $bus_out]]
 set row 0
 foreach letters $var_pattern {

@@ -15,6 +15,12 @@ xbit2b tp tn gate2 bias2 vss vco_bankbit
 xbit2c tp tn gate2 bias2 vss vco_bankbit
 xbit2d tp tn gate2 bias2 vss vco_bankbit
 
+* FIXED MIM
+* Part of the tank sits on cap_cmim, which tracks its own corner rather than
+* the transistors' at the locked corners, and this pair trims the band centre.
+xcfix_p tp vss cap_cmim w=12u l=12u
+xcfix_n tn vss cap_cmim w=12u l=12u
+
 * VTUNE BYPASS
 * The two varactors' 2f0 currents add on vtune, so 10 pF beside them keeps
 * the ripple off the tuning line.

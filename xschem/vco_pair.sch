@@ -5,22 +5,23 @@ V {}
 S {}
 E {}
 T {Tail-less pair: sources and wells on cs, which swings at 2f0} -120 -200 0 0 0.3 0.3 {}
-T {86 units of 10/0.5 a side. The kit model puts a nearly constant
+T {96 units of 10/0.5 a side. The kit model puts a nearly constant
 series resistance in each instance's gate path, so one 800 um
 device gives a gate Q near 2 at 2.4 GHz, and 10 um units near 80.
-860 um gives a loop gain of 1.53 at ss_hot and 2.17 at tt.} -120 120 0 0 0.2 0.2 {}
+960 um holds start-up at ss_hot, code 7, to a t90 of about 45 ns
+on the extracted core, where the fixed MIM carries part of the tank.} -120 120 0 0 0.2 0.2 {}
 T {L = 0.5 um keeps the 3.3 V hv rating} 340 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -100 -140 0 0 {name=p1 lab=tp}
 C {iopin.sym} -100 -110 0 0 {name=p2 lab=tn}
 C {iopin.sym} -100 -80 0 0 {name=p3 lab=cs}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=10u ng=2 m=80 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=10u ng=2 m=96 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=1.9p ps=21.4u pd=10.8u}
 C {lab_pin.sym} 20 30 0 0 {name=p4 lab=tp}
 C {lab_pin.sym} -20 0 0 0 {name=p5 lab=tn}
 C {lab_pin.sym} 20 -30 0 0 {name=p6 lab=cs}
 C {lab_pin.sym} 20 0 0 1 {name=p7 lab=cs}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2 l=0.5u w=10u ng=2 m=80 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2 l=0.5u w=10u ng=2 m=96 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=1.9p ps=21.4u pd=10.8u}
 C {lab_pin.sym} 320 30 0 0 {name=p8 lab=tn}
