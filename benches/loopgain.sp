@@ -44,9 +44,9 @@ xbit2b tp tn gate2 bias2 0 vco_bankbit
 xbit2c tp tn gate2 bias2 0 vco_bankbit
 xbit2d tp tn gate2 bias2 0 vco_bankbit
 xcbyp vtune 0 cap_cmim w=82u l=82u
-xcfix_p tp 0 cap_cmim w=12u l=12u
-xcfix_n tn 0 cap_cmim w=12u l=12u
-xwell cs 0 ddnwpsub w=84u l=34u
+xcfix_p tp 0 cap_cmim w=6u l=6u
+xcfix_n tn 0 cap_cmim w=6u l=6u
+xwell cs 0 ddnwpsub w=88.8u l=28.12u
 xbuf tp tn lo_p lo_n vdd 0 vco_buffer
 xmix lo_p lo_n vdd mixer_load
 

@@ -4,13 +4,13 @@ set pair_units 96             ;# 10/0.5 units of two fingers, each side
 set pair_finger_w 5.0
 set pair_l 0.5
 set pair_rows 4
-set var_units 68              ;# 5/0.5 single fingers, each side
+set var_units 90              ;# 5/0.5 single fingers, each side
 set var_finger_w 5.0
 set var_l 0.5
 set var_rows 2
 set bank_bits {1 2 4}         ;# unit cells of bit0, bit1 and bit2
-set bank_mim 12.2             ;# each side of a unit cell
-set fixed_mim 12.0            ;# each side, one on each tank node
+set bank_mim 12.4             ;# each side of a unit cell
+set fixed_mim 6.0             ;# each side, one on each tank node
 set switch_finger_w 5.0
 set switch_l 0.6
 set switch_fingers 11         ;# odd, so a copy mirrors onto itself with sw_p and sw_n swapped

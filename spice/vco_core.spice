@@ -16,10 +16,10 @@ xbit2c tp tn gate2 bias2 vss vco_bankbit
 xbit2d tp tn gate2 bias2 vss vco_bankbit
 
 * FIXED MIM
-* Part of the tank sits on cap_cmim, which tracks its own corner rather than
-* the transistors' at the locked corners, and this pair trims the band centre.
-xcfix_p tp vss cap_cmim w=12u l=12u
-xcfix_n tn vss cap_cmim w=12u l=12u
+* Trims the band centre on the extracted core, a one-line change here and
+* in the layout script.
+xcfix_p tp vss cap_cmim w=6u l=6u
+xcfix_n tn vss cap_cmim w=6u l=6u
 
 * VTUNE BYPASS
 * The two varactors' 2f0 currents add on vtune, so 10 pF beside them keeps

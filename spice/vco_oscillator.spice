@@ -11,7 +11,7 @@ xfeed vdd feed vss vco_feed
 
 * PAIR WELL TO SUBSTRATE
 * The kit's MOS model carries no well junction, and the drawn core's LVS has no
-* such device, so it sits here. Estimate for 2 x 86 units of 10/0.5 ng=2 under
-* one well: four rows of 43 at 1.8 um pitch, about 84 x 34 um.
-xwell cs vss ddnwpsub w=84u l=34u
+* such device, so it sits here. The drawn pair's four rows share one well of
+* 88.8 x 28.12 um.
+xwell cs vss ddnwpsub w=88.8u l=28.12u
 .ends vco_oscillator

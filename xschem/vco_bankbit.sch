@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {One band-bank unit: MIM, differential hv switch, MIM} -120 -260 0 0 0.3 0.3 {}
-T {About 223 fF each side (12.2 um square),
+T {About 231 fF each side (12.4 um square),
 sized for the band step on the extracted core} -140 60 0 0 0.2 0.2 {}
 T {4 x 55/0.6: Q near 25 when on. hv because the
 switch nodes swing about vdd when off} 160 80 0 0 0.2 0.2 {}
@@ -16,10 +16,10 @@ C {iopin.sym} -100 -170 0 0 {name=p2 lab=tn}
 C {iopin.sym} -100 -140 0 0 {name=p3 lab=gate}
 C {iopin.sym} -100 -110 0 0 {name=p4 lab=bias}
 C {iopin.sym} -100 -80 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=12.2e-6 l=12.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=12.4e-6 l=12.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=p6 lab=tp}
 C {lab_pin.sym} 0 30 0 0 {name=p7 lab=sw_p}
-C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=C2 model=cap_cmim w=12.2e-6 l=12.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=C2 model=cap_cmim w=12.4e-6 l=12.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -30 0 0 {name=p8 lab=tn}
 C {lab_pin.sym} 100 30 0 0 {name=p9 lab=sw_n}
 C {sg13g2_pr/sg13_hv_nmos.sym} 250 0 0 0 {name=M1 l=0.6u w=55u ng=11 m=4 model=sg13_hv_nmos spiceprefix=X

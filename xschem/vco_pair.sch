@@ -8,8 +8,8 @@ T {Tail-less pair: sources and wells on cs, which swings at 2f0} -120 -200 0 0 0
 T {96 units of 10/0.5 a side. The kit model puts a nearly constant
 series resistance in each instance's gate path, so one 800 um
 device gives a gate Q near 2 at 2.4 GHz, and 10 um units near 80.
-960 um holds start-up at ss_hot, code 7, to a t90 of about 45 ns
-on the extracted core, where the fixed MIM carries part of the tank.} -120 120 0 0 0.2 0.2 {}
+960 um gives a t90 near 48 ns at ss_hot, code 7, on the extracted
+core, against 50 ns. More width or feed current costs power at tt.} -120 120 0 0 0.2 0.2 {}
 T {L = 0.5 um keeps the 3.3 V hv rating} 340 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -100 -140 0 0 {name=p1 lab=tp}
 C {iopin.sym} -100 -110 0 0 {name=p2 lab=tn}
