@@ -28,8 +28,8 @@ built* (the part does not exist yet, listed in ``signoff/pending``).
      - ``band`` (power_mw at tt, amp_mv at every corner), ``startup`` at ss_hot
        and ss_cold, and the loop-gain record ``doc/runs/loopgain.txt``
        (``make doc/runs/loopgain.txt``, all five corners)
-     - covered: loop gain 1.53 at ss_hot, t90 45.9 ns there, 13.7 mW at tt;
-       the core alone takes 10.6 to 11.0 mW, over its 10 mW budget
+     - covered: see RV5 for the start-up and power trade on the extracted
+       core; the loop-gain record is kept as a schematic reference
    * - R2
      - The 1 mV seed decays to a few microvolts before the pair has gain, near
        ngspice's default vntol.
@@ -54,7 +54,8 @@ built* (the part does not exist yet, listed in ``signoff/pending``).
      - Medium
      - A 10 pF cap_cmim bypass on vtune inside ``vco_core``.
      - ``band`` prints vtune_ripple_mv; ``model_agrees`` comes with the model
-     - covered for band; model not built
+     - covered for band (vtune_ripple_mv on the extracted core); model not
+       built
    * - R5
      - The Leeson estimate used 2kT and read 3 dB optimistic.
      - High
@@ -76,8 +77,11 @@ built* (the part does not exist yet, listed in ``signoff/pending``).
      - sg13_lv buffer inputs see 1.85 V gate to drain during start-up at
        ff_cold.
      - High
-     - sg13_hv input pair in ``vco_buffer``; its bias settles early.
-     - ``ratings`` (hv_max_v, lv_max_v over start-up)
+     - sg13_lv input pair under sg13_lv cascodes with their gates at vdd in
+       ``vco_buffer``; the cascodes hold the input devices at 1.13 V or below
+       during start-up, and the bias settles 0.3 to 4 ns after the supply
+       ramp at the fast corners.
+     - ``ratings`` (hv_max_v, lv_max_v over start-up, whole VCO)
      - covered
    * - R8
      - The 2f0 filter's resonance was never measured, and the tank's
@@ -85,8 +89,8 @@ built* (the part does not exist yet, listed in ``signoff/pending``).
      - Medium
      - Lf sized from an AC run at cs with core, tank and buffer attached; the
        ``filter`` bench prints filter_ghz, goal 4.6 to 5.2 GHz.
-     - ``filter`` and the project row ``filter_resonance``
-     - open: 3.14 to 3.59 GHz, and no Lf tried reached 4.6 GHz
+     - ``filter`` and the project row ``filter_resonance``; see RV1 and RV8
+     - open: three attempts in ``doc/failures.md``
    * - R9
      - CI time had no budget.
      - Medium
@@ -126,5 +130,75 @@ built* (the part does not exist yet, listed in ``signoff/pending``).
      - None. The kit's DRC deck, which the sign-off runs on every drawn block,
        holds both rules, and the project writes no check that the sign-off
        makes. The skipped script is stated in ``README.md``.
-     - The sign-off's DRC of the drawn ``vco_core``
-     - not built (layout)
+     - The sign-off's DRC of the drawn ``vco_core`` (``signoff/vco_core.toml``)
+     - covered by the kit's deck; the project's own script is skipped, as
+       the README says
+   * - RV1
+     - The filter figure came from an AC run at the DC operating point, where
+       both pair devices conduct, a state the running core only passes
+       through.
+     - High
+     - The ``filter`` bench reads the admittance at cs averaged over eight
+       instants of the running cycle, with the pair well's junction (kit
+       diode ``ddnwpsub``) at cs.
+     - ``filter`` and ``tests/test_filter.py`` (a known time-varying RLC node,
+       a doubled current, a swapped sign, garbled records)
+     - covered for the reading; the row it feeds is open (R8, RV8)
+   * - RV2
+     - The crossings were never run, and cap_cmim's spread does not follow the
+       MOS corner, so slow transistors with low MIM move the lowest band up.
+     - High
+     - Six crossing corners in ``signoff/crossings.toml`` with the rows that
+       failed there; block benches at every crossing in the record
+       ``doc/runs/crossings.txt`` (``make doc/runs/crossings.txt``); the
+       prescaler's stacked nodes mended at the cause.
+     - ``signoff/crossings.toml`` rows and ``doc/runs/crossings.txt``
+     - open: the cover, edge and step rows at the MIM crossings stay in
+       ``signoff/pending`` after three recorded attempts; the prescaler and
+       buffer hold at every crossing
+   * - RV3
+     - The drawn wiring moves the band down.
+     - High
+     - The plan is designed on the extracted core (pair 96 units, varactor 90
+       units, bank MIMs 12.4 um, fixed MIM 6 um a node), and every bench of
+       ``signoff/vigtank.toml`` simulates it.
+     - every band and plan row on the extracted core
+     - covered
+   * - RV4
+     - The buffer gave 246 mV at ss_hot against 0.4 V.
+     - Medium
+     - Cascoded sg13_lv buffer at 2.65 mA at tt.
+     - project row ``lo_output`` on band's lo_mv, and the buffer bench at the
+       crossings in ``doc/runs/crossings.txt``
+     - covered
+   * - RV5
+     - Start-up margin and power are one trade.
+     - Medium
+     - Pair at 96 units on a 29 ohm feed, sized from transient start-up runs
+       on the extracted core.
+     - ``startup`` on the extracted core, ``power`` at tt
+     - covered for the locked rows; the budgets of 45 ns and 14.5 mW are
+       missed, with the figures in the README's Budgets table
+   * - RV6
+     - A prescaler junction sat 14 mV from the limit.
+     - Medium
+     - MOS capacitors on both stacked nodes of ``tspc_div2``.
+     - ``ratings`` and the project row ``junctions_budget``, the crossing row
+       ``prescaler_junctions``, ``doc/runs/crossings.txt``
+     - covered
+   * - RV7
+     - Landing binds harder than coverage at the edge channels.
+     - High
+     - Edge bands at 0.6 V budgeted and printed by the ``plan`` bench.
+     - project rows ``edge_top``, ``edge_bottom`` and ``channel_step`` at the
+       locked corners and the crossings
+     - covered at the locked corners; open at the MIM crossings (RV2)
+   * - RV8
+     - Lf of 1.2 nH cannot resonate at 2f0, and the filter's impedance is
+       bounded by the pair's averaged conductance.
+     - High
+     - Lf swept from 0.3 to 2 nH on the running node; kept at 1.2 nH, where
+       the node's impedance at 2f0 levels off.
+     - ``filter``, ``doc/runs/filter_sizing.txt`` and
+       ``doc/runs/filter_effect.txt``
+     - open: no Lf resonates at 2f0 in the running state

@@ -1,4 +1,4 @@
-* The pair has no tail, so 31 ohm in its feed sets about 9 mA at tt. rppd,
+* The pair has no tail, so 29 ohm in its feed sets 9.0 to 9.7 mA at tt. rppd,
 * because rsil's temperature coefficient starved the core at ss_hot and
 * fed it at ff_cold. 20 pF keeps the feed an AC ground well below the
 * filter's resonance.

@@ -149,3 +149,15 @@ Figures are from the schematic unless said otherwise.
 - Symptom: 544 fF on each tank node in the first draw, against the budget of 60 fF of wiring.
 - Cause: full-height Metal2 on every strip and wide Metal3 bands 0.35 um apart, and on top of that the generator devices' own gate-to-well and strip coupling (about 273 fF a tank node and 309 fF on cs before any wiring).
 - Fix: Metal2 only where vias need it, narrower bands, alternate rows mirrored so that facing bands share a net, and cs and vtune bands on Metal2. The drawn wiring came down to about 100 fF a tank node and 93 fF on cs, still over the budget. tp and tn agree within 0.4 %.
+
+## Varactor fault lost its meaning once the core was drawn
+
+- Symptom: the planted fault that drew the varactors the accumulation way round patched only `xschem/vco_varactor.sch`. With the core drawn, every bench simulates the extracted core, so the patch no longer reaches the simulated circuit, and the sign-off instead finds an extraction that disagrees with its schematic.
+- Cause: a circuit fault must reach the netlist that is simulated, and the varactors now come from the layout script.
+- Fix: the circuit fault moved to a block that stays schematic. `tests/faults/stack_capacitor_on_vdd.patch` labels the gate of the prescaler's stacked-node MOS capacitor vdd, and the crossing row `prescaler_junctions` catches it (0.295 to 0.377 V against 0.28 V on the prescaler bench at the three slow crossings, run by hand before it was listed). The layout's own fault stays in `signoff/vco_core.toml`.
+
+## Filter resonance below 2f0, attempt 3
+
+- Symptom: on the re-centred extracted core (pair 96 units, fixed MIM, cascoded buffer) the running node at cs still reads FILTER_ATTEMPT3.
+- Cause: as in attempt 2. The larger pair loads cs with more conductance, not less.
+- Fix: none. The row stays in `signoff/pending` after three attempts. What the filter does is recorded in `doc/runs/filter_effect.txt`: at tt it cuts the pair's 2f0 current from 3.8 to 0.6 mA at code 0 and from 4.1 to 1.3 mA at code 7, at a cost of about 7 % of amplitude.
