@@ -158,6 +158,24 @@ Figures are from the schematic unless said otherwise.
 
 ## Filter resonance below 2f0, attempt 3
 
-- Symptom: on the re-centred extracted core (pair 96 units, fixed MIM, cascoded buffer) the running node at cs still reads FILTER_ATTEMPT3.
+- Symptom: on the re-centred extracted core (pair 96 units, fixed MIM, cascoded buffer) the running node at cs still has no resonance between 4.6 and 5.2 GHz: with 1.2 nH its susceptance turns capacitive at 2.73 to 3.46 GHz at some corners and codes and at 7.82 to 8.48 GHz at the others, and the sizing record (`doc/runs/filter_sizing.txt`, every Lf from 0.3 to 2 nH at the five locked corners, codes 0 and 7) finds no Lf that puts every corner and code inside 4.6 to 5.2 GHz.
 - Cause: as in attempt 2. The larger pair loads cs with more conductance, not less.
 - Fix: none. The row stays in `signoff/pending` after three attempts. What the filter does is recorded in `doc/runs/filter_effect.txt`: at tt it cuts the pair's 2f0 current from 3.8 to 0.6 mA at code 0 and from 4.1 to 1.3 mA at code 7, at a cost of about 7 % of amplitude.
+
+## Frequency plan at the MIM crossings, attempt 1
+
+- Symptom: on the first build's core, with tuning at 0.6 V, band code 7 sat at 2507 MHz at ss_cold_mimlow and band code 0 at 2453 MHz at ff_hot_mimhigh. cover_low read 2457.9 MHz at ss_cold_mimlow against at most 2400, and cover_high 2483.4 MHz at ff_hot_mimhigh against at least 2483.5. At the locked corners code 7 sat at 2444 MHz at ss_cold, 24 MHz above the landing edge of 2420.
+- Cause: the locked slow corners pair slow transistors with cap_cmim high, which partly cancels their high frequency. At the crossing with cap_cmim low the bank moves by 20 %, 63 MHz at code 7, on top of a transistor spread of about 10 % from ss_cold to ff_hot at code 0. The pair's large-signal capacitance and the varactors' threshold make most of the transistor spread.
+- Fix tried: re-centring alone. It moves both ends together, so it cannot open the 3 % that the crossings need between the top band at the fast crossing and the bottom band at the slow one.
+
+## Frequency plan at the MIM crossings, attempt 2
+
+- Symptom: a smaller pair at more overdrive, 55 to 76 units a side on a 10 to 22 ohm feed with a fixed capacitance in place of the removed units, brought the transistor spread at code 0 from 10.6 % to 7.3 to 8.6 % over all eleven corners, but the crossings' spread at code 7 stayed at 9.7 to 11 %, the loop gain at ss_hot fell to 1.31 to 1.44 and the power at tt rose to 15.3 mW (schematic).
+- Cause: with the tank at Q 10, the start-up gain comes from the pair's transconductance alone, which falls with width at a given current, so every unit taken out costs current. At the MIM crossings cap_cmim varies by 20 % whatever the mix, and it moves the lowest band most, where the bank carries a quarter of the tank.
+- Fix tried: none kept. The pair stayed near its width and the plan was moved to the extracted core (attempt 3).
+
+## Frequency plan at the MIM crossings, attempt 3
+
+- Symptom: on the extracted core with the final sizes the locked corners hold every budget, but at the MIM crossings (`doc/runs/crossings.txt`) cover_low reads 2430.8 MHz at ss_cold_mimlow, cover_high 2477.7 MHz at ff_hot_mimhigh, band code 7 at 0.6 V 2479.9 MHz at ss_cold_mimlow and band code 0 at 0.6 V 2448.3 MHz at ff_hot_mimhigh, and the step from code 0 to 1 is 37.7 and 38.9 MHz at the two crossings with cap_cmim high. The supply crossings (ss_cold_hv, ff_hot_lv) meet every one of these.
+- Cause: the same 20 % of cap_cmim. To reach 2400 MHz at the slow crossing with low MIM and 2483.5 MHz at the fast crossing with high MIM, the span from code 0 to code 7 would have to grow by about 3 %, which puts the steps at ss_hot near 42 MHz, past the 36 MHz that the landing row needs at the locked corners. The varactor cannot take it either: KVCO is already 104 MHz/V at ss_cold, against the specification's 150.
+- Fix: none. The crossing rows stay in `signoff/crossings.toml`, listed in `signoff/pending` with their figures after these three attempts.
