@@ -97,7 +97,10 @@ built* (the part does not exist yet, listed in ``signoff/pending``).
      - Each deck at one corner within 4 minutes on one thread, the whole
        sign-off within 30 minutes; times recorded.
      - Times per bench in ``README.md``, and the CI log
-     - covered: at most 196 s a run, about 18 minutes in all
+     - covered: 31.5 minutes in all on 8 cores, at most 169 s a run on the
+       merged extracted core; the core bench of ``signoff/vco_core.toml``
+       runs Magic's unmerged netlist and takes up to 358 s, over the 4 minute
+       aim
    * - R10
      - Three 20 kohm pull-ups per tank node load the tank by 2.3 %.
      - Low

@@ -17,7 +17,7 @@ vigtank is a 2.4 GHz ISM-band LC VCO hard macro for a low-power radio transceive
             |                    |
           [vco_buffer: AC-coupled sg13_lv pair under sg13_lv cascodes] -> lo_p, lo_n -> mixer
                   | lo_p
-          [vco_prescaler: limiter + 4 x tspc_div2] -> div16 (about 146 to 166 MHz)
+          [vco_prescaler: limiter + 4 x tspc_div2] -> div16 (about 136 to 170 MHz)
 ```
 
 ![Drawn core](doc/layout_vco_core.png)
@@ -26,7 +26,31 @@ The drawn core is 24,631 um2 (`signoff run signoff/vco_core.toml`, the sign-off'
 
 ## Results
 
-RESULTS_TABLE
+Figures are from `bash .ci/run` on a clean clone of commit b8b0780 on 2026-12-25, at the five corners of the specification's limits. Every row is simulated on the extracted core (Magic's extraction of `layout/vco_core.tcl`, fingers merged), with the buffer, prescaler, tank and filter from their schematics and models; the sign-off's table calls such runs "on the schematic" because the buffer and prescaler have no layout. The worst corner is given.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Lowest band at 1.0 V (cover_low) | <= 2400 MHz | 2356.9 MHz | ss_cold, code 7 | met |
+| Highest band at 0.2 V (cover_high) | >= 2483.5 MHz | 2497.9 MHz | ff_hot, code 0 | met |
+| Band overlap | >= 10 MHz | 32.4 MHz | ff_cold, code 6 | met |
+| KVCO | 60 to 150 MHz/V | 71.3 to 102.8 MHz/V | ff_cold code 7, ss_hot code 7 | met |
+| Differential peak amplitude | >= 600 mV | 1055 mV | ss_hot, code 7 | met |
+| Division by 16 at typical (main_typical) | 15.9 to 16.1 | 15.998 to 16.002 | tt, every code | met |
+| Division by 16 at every corner | 15.9 to 16.1 | 15.992 | ss_cold, code 7 | met |
+| Power of core, buffer and prescaler | <= 16 mW | 15.17 mW | tt, code 7 | met |
+| Start-up t90 | <= 50 ns | 47.9 ns | ss_hot, code 7 | met |
+| hv device voltage | <= 3.3 V | 1.93 V | ff_cold | met |
+| lv device voltage | <= 1.65 V | 1.43 V | ff_cold | met |
+| Junction forward voltage | <= 0.3 V | 0.196 V | ff_cold | met |
+| Amplitude imbalance, 20 mismatch samples | <= 2 % | 0.079 % | tt | met |
+| Core alone, amplitude (`signoff/vco_core.toml`, DRC and LVS clean) | >= 600 mV | 1074 mV | ss_hot, code 7 | met |
+| Edge bands at 0.6 V (project rows) | code 0 >= 2462, code 7 <= 2420 MHz | 2468.2, 2408.4 MHz | ff_hot, ss_cold | met |
+| Band step at 0.6 V in the channels (project row) | <= 36 MHz | 35.6 MHz | ss_hot, code 4 | met |
+| Buffer output into the mixer model (project row) | >= 400 mV | 424 mV | ss_hot, code 0 | met |
+| Junction budget (project row) | <= 0.28 V | 0.196 V | ff_cold | met |
+| Filter resonance at cs, running core (project row) | 4.6 to 5.2 GHz | 2.73 to 8.48 GHz | every corner | missed, three attempts |
+| Crossing rows (`signoff/crossings.toml`) | as the rows above | cover_low 2430.8, cover_high 2477.7, edges 2479.9 and 2448.3, step 38.9 MHz | cap_cmim crossings | missed, three attempts |
+| Phase noise, model, landing, logic, flow | | | | not built |
 
 Every unmet row and every part not built yet stands in `signoff/pending`, with its figure and reason. Design failures met on the way, with their causes, fixes and attempt counts, are in `doc/failures.md`. The design-review findings and what covers each are in `doc/design_review.rst`.
 
@@ -34,7 +58,24 @@ Every unmet row and every part not built yet stands in `signoff/pending`, with i
 
 The architecture sets budgets below the specification's limits for the second build. The figures are from the sign-off run above and from the records in `doc/runs/`, each made by the make target of the same name, on the extracted core unless the record says otherwise.
 
-BUDGETS_TABLE
+| Budget | Aim | Today | Where from |
+|---|---|---|---|
+| Edge bands at 0.6 V, locked corners | f(0) >= 2462, f(7) <= 2420 MHz | 2468.2 (ff_hot), 2408.4 MHz (ss_cold) | sign-off run |
+| Edge bands at 0.6 V, crossings | as above | 2448.3 (ff_hot_mimhigh), 2479.9 MHz (ss_cold_mimlow); the supply crossings meet both | sign-off run, `doc/runs/crossings.txt` |
+| Band step at 0.6 V in the codes that reach the channels | <= 36 MHz | up to 35.6 (locked), 34.9 (ss_cold_hv), 38.9 MHz (ff_cold_mimhigh) | sign-off run |
+| Centre spread at 0.6 V, code 4 | about 200 MHz | 156 MHz over the locked corners, 255 MHz with the crossings | sign-off run, and `signoff sim signoff/crossings.toml plan --at code=4` run once |
+| Coverage margin | >= 10 MHz locked, >= 0 at crossings | 14.4 MHz (cover_high, ff_hot) and 43.1 MHz (cover_low, ss_cold); -5.8 and -30.8 MHz at the cap_cmim crossings | sign-off run |
+| Start-up t90 at every locked corner | <= 45 ns | 47.9 ns at ss_hot, code 7, 2.9 ns over | sign-off run; `doc/runs/startup_tolerance.txt` (moves under 0.2 ns with tolerances ten times tighter) |
+| Power at tt | core <= 11 mW, total <= 14.5 mW | core 10.8 to 11.7 mW, total 14.55 to 15.14 mW | `doc/runs/budget.txt` |
+| Buffer current at tt, mixer load included | <= 2 mA | 2.65 mA on its bench, 2.7 to 2.9 mA in the VCO | `doc/runs/crossings.txt`, `doc/runs/budget.txt` |
+| Prescaler power at tt | <= 1.5 mW | 0.26 to 0.28 mW | `doc/runs/budget.txt` |
+| Differential peak amplitude at tt | 1.3 to 1.5 V | 1.42 to 1.68 V, over in the upper bands | sign-off run |
+| KVCO at tt | 75 to 120 MHz/V | 82.7 to 89.1 MHz/V | sign-off run |
+| Buffer output at each node | >= 0.4 V peak | 424 mV at ss_hot; at least 406 mV on the buffer bench at every crossing for 0.45 V of tank swing a node | sign-off run, `doc/runs/crossings.txt` |
+| Junction forward voltage | <= 0.28 V at every corner and crossing | 0.196 V (ratings); 0.194 V on the prescaler bench at the crossings | sign-off run, `doc/runs/crossings.txt` |
+| 2f0 filter, running state | 4.6 to 5.2 GHz | no resonance there; the filter cuts the pair's 2f0 current from 3.8 to 0.6 mA (code 0) and 4.1 to 1.3 mA (code 7) at tt | `doc/runs/filter_sizing.txt`, `doc/runs/filter_effect.txt` |
+| Wiring of the drawn core | <= 60 fF a tank node, <= 40 fF on cs, tp and tn within 5 % | Magic finds 430 and 431 fF on tp and tn and 446 fF on cs, of which about 100 fF a node is drawn wiring and the rest the devices' own gate-to-well and strip coupling; tp and tn 0.3 % apart | the extraction in `make extracted` |
+| Pair loop gain at ss_hot, code 7 | >= 1.5 | 1.43 on the schematic leaves, a reference only (see `doc/failures.md`) | `doc/runs/loopgain.txt` |
 
 The crossings are run by `signoff/crossings.toml` in CI and recorded in `doc/runs/crossings.txt`. cap_cmim's 20 % between its two corners does not follow the transistors, so at the crossings of slow transistors with low MIM and fast transistors with high MIM the plan moves by about 3 % more than the span from code 0 to code 7 can take while the steps at the locked corners stay within the landing budget. Those rows stay listed after three recorded attempts.
 
@@ -81,7 +122,20 @@ Design records that are too long or too special for CI are make targets whose ou
 
 ## Bench times
 
-BENCH_TIMES
+Wall time of one run on one thread while eight ran side by side, from the `bash .ci/run` above on 8 cores. The whole run took 31.5 minutes: about 5 for the crossings, 6 for `signoff/vco_core.toml` and 21 for `signoff/vigtank.toml`.
+
+| Configuration | Bench | Runs | Mean | Longest |
+|---|---|---|---|---|
+| vigtank | band (three transients) | 40 | 126 s | 169 s |
+| vigtank | plan (two transients) | 40 | 66 s | 86 s |
+| vigtank | filter (one transient, eight AC runs) | 10 | 17 s | 23 s |
+| vigtank | startup | 10 | 56 s | 75 s |
+| vigtank | ratings | 4 | 146 s | 163 s |
+| vigtank | imbalance | 20 | 32 s | 39 s |
+| crossings | band | 6 | 117 s | 154 s |
+| crossings | plan | 15 | 74 s | 95 s |
+| crossings | prescaler | 3 | 6 s | 6 s |
+| vco_core | core (Magic's netlist, fingers unmerged) | 3 | 278 s | 358 s |
 
 ## Kit rules
 
