@@ -26,7 +26,7 @@ The drawn core is 24,631 um2 (`signoff run signoff/vco_core.toml`, the sign-off'
 
 ## Results
 
-Figures are from `bash .ci/run` on a clean clone of commit b8b0780 on 2026-12-25, at the five corners of the specification's limits. Every row is simulated on the extracted core (Magic's extraction of `layout/vco_core.tcl`, fingers merged), with the buffer, prescaler, tank and filter from their schematics and models; the sign-off's table calls such runs "on the schematic" because the buffer and prescaler have no layout. The worst corner is given.
+Figures are from `bash .ci/run` on a clean clone of commit b8b0780 on 2026-12-25, reproduced exactly by a second clean-clone run of b190252 the same day (31 minutes), at the five corners of the specification's limits. Every row is simulated on the extracted core (Magic's extraction of `layout/vco_core.tcl`, fingers merged), with the buffer, prescaler, tank and filter from their schematics and models; the sign-off's table calls such runs "on the schematic" because the buffer and prescaler have no layout. The worst corner is given.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
