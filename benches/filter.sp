@@ -37,7 +37,7 @@ vmeter probe cs dc 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(tp) v(tn) v(cs) v(vdd) i(vmeter) i(l.xosc.xfilter.l_f)
+save v(tp) v(tn) v(cs) v(vdd) i(vmeter) i(l.xosc.xsupply.xfilter.l_f)
 
 * RUNNING CORE
 tran 5p 80n 0 5p uic
@@ -81,8 +81,8 @@ while k < count
   set op_n = "$&op_n"
   set op_cs = "$&op_cs"
   set op_vdd = "$&op_vdd"
-  let lf_h = @l.xosc.xfilter.l_f[inductance]
-  let rf_ohm = @r.xosc.xfilter.r_f[resistance]
+  let lf_h = @l.xosc.xsupply.xfilter.l_f[inductance]
+  let rf_ohm = @r.xosc.xsupply.xfilter.r_f[resistance]
   set lf_h = "$&lf_h"
   set rf_ohm = "$&rf_ohm"
   ac lin 361 1g 10g
@@ -90,8 +90,8 @@ while k < count
   let vcs_im = imag(v(cs))
   let ics_re = real(i(vmeter))
   let ics_im = imag(i(vmeter))
-  let ilf_re = real(i(l.xosc.xfilter.l_f))
-  let ilf_im = imag(i(l.xosc.xfilter.l_f))
+  let ilf_re = real(i(l.xosc.xsupply.xfilter.l_f))
+  let ilf_im = imag(i(l.xosc.xsupply.xfilter.l_f))
   let theta_rad = const.theta + 0*vcs_re
   let instants = const.count + 0*vcs_re
   let tp_v = $op_p + 0*vcs_re
