@@ -302,3 +302,47 @@ def stress(devices, node_voltage, substrate="0", rating="hv"):
         if key in found:
             result[figure], result[f"{key}_where"] = found[key]
     return result
+
+
+# DESCRIBING FUNCTION
+
+CYCLE_POINTS = 512
+
+def cycle_admittance_table(t, current, drive_amplitude, frequency, skip=2):
+    """Fundamental admittance over each whole drive cycle, for a drive A(t) sin(2 pi f t).
+
+    current is the current into the driven port and drive_amplitude a function of time giving A.
+    Returns the amplitude at each cycle's middle, and the conductance and capacitance there.
+    """
+    t, current = _signal(t, current)
+    if not frequency > 0:
+        raise MeasureError(f"frequency must be positive, not {frequency:g}")
+    period = 1.0 / frequency
+    cycles = math.floor((t[-1] - t[0]) / period)
+    if cycles - skip < 8:
+        raise MeasureError(f"only {cycles} drive cycles, {skip + 8} needed")
+    amplitudes, conductances, capacitances = [], [], []
+    for cycle in range(skip, cycles):
+        start = t[0] + cycle * period
+        if np.count_nonzero((t >= start) & (t <= start + period)) < 16:
+            raise MeasureError(f"cycle {cycle} holds under 16 samples")
+
+        # Resampled on exactly one period, so that no part-cycle leaks in
+        window = start + period * np.arange(CYCLE_POINTS) / CYCLE_POINTS
+        phasor = np.interp(window, t, current) * np.exp(-2j * np.pi * frequency * window)
+        fundamental = 2 * np.mean(phasor)
+        amplitude = float(drive_amplitude(start + period / 2))
+        if not amplitude > 0:
+            raise MeasureError(f"drive amplitude {amplitude:g} V at cycle {cycle} is not positive")
+        admittance = fundamental / (-1j * amplitude)
+        capacitance = admittance.imag / (2 * np.pi * frequency)
+
+        # A capacitance under a rising amplitude draws C dA/dt in phase with the
+        # drive, and its quadrature current, growing over a cycle that starts at
+        # the sine's zero, takes half of that back. The rest would read as
+        # conductance.
+        slope = (drive_amplitude(start + period) - drive_amplitude(start)) / period
+        amplitudes.append(amplitude)
+        conductances.append(admittance.real - 0.5 * capacitance * slope / amplitude)
+        capacitances.append(capacitance)
+    return np.array(amplitudes), np.array(conductances), np.array(capacitances)

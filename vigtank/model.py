@@ -72,3 +72,70 @@ def leeson_dbc(frequency, offset, amplitude, resistance, noise_factor, quality, 
     power = carrier_power(amplitude, resistance)
     spread = frequency / (2 * quality * offset)
     return 10 * math.log10(2 * noise_factor * BOLTZMANN * temperature / power * spread**2)
+
+
+# CORE, FROM ITS DESCRIBING FUNCTION
+class CoreAdmittance:
+    """Large-signal differential conductance and capacitance of the loaded core against amplitude.
+
+    Both come from one drive run whose amplitude rises slowly, and are smoothed by a cubic in A.
+    """
+
+    ORDER = 3
+
+    def __init__(self, amplitudes, conductances, capacitances):
+        amplitudes = [float(value) for value in amplitudes]
+        if len(amplitudes) < 2 * (self.ORDER + 1):
+            raise ModelError(f"{len(amplitudes)} cycles are too few to fit the core")
+        if any(later <= earlier for earlier, later in zip(amplitudes, amplitudes[1:])):
+            raise ModelError("the drive amplitude does not rise from cycle to cycle")
+        self.low, self.high = amplitudes[0], amplitudes[-1]
+        self.conductance_fit = _polyfit(amplitudes, conductances, self.ORDER)
+        self.capacitance_fit = _polyfit(amplitudes, capacitances, self.ORDER)
+
+    def conductance(self, amplitude):
+        return _polyval(self.conductance_fit, amplitude)
+
+    def capacitance(self, amplitude):
+        return _polyval(self.capacitance_fit, amplitude)
+
+
+def _polyfit(x, y, order):
+    import numpy as np
+
+    return [float(value) for value in np.polyfit(np.asarray(x), np.asarray(y, dtype=float), order)]
+
+
+def _polyval(coefficients, x):
+    value = 0.0
+    for coefficient in coefficients:
+        value = value * x + coefficient
+    return value
+
+
+# STEADY STATE
+def steady_amplitude(core, tank_conductance):
+    """Amplitude at which the pair's large-signal conductance just cancels the loaded tank's loss."""
+    steps = 400
+    grid = [core.low + (core.high - core.low) * index / steps for index in range(steps + 1)]
+    net = [core.conductance(amplitude) + tank_conductance for amplitude in grid]
+    for index in range(steps):
+        if net[index] < 0 <= net[index + 1]:
+            share = net[index] / (net[index] - net[index + 1])
+            return grid[index] + share * (grid[index + 1] - grid[index])
+    raise ModelError(f"the core's loss never balances the tank's between {core.low:.3g} and {core.high:.3g} V")
+
+
+def oscillation(core, elements=None, guess=2.44e9):
+    """Frequency and amplitude at which core and tank balance, found by fixed-point iteration."""
+    frequency = guess
+    for _ in range(50):
+        amplitude = steady_amplitude(core, tank_admittance(frequency, elements).real)
+        capacitance = core.capacitance(amplitude)
+        if capacitance <= 0:
+            raise ModelError(f"core capacitance {capacitance:.4g} F is not positive")
+        following = resonance(parallel_inductance(frequency, elements), capacitance)
+        if abs(following - frequency) < 1e-7 * frequency:
+            return following, amplitude
+        frequency = following
+    raise ModelError("frequency and amplitude do not settle")

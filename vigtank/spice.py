@@ -45,7 +45,8 @@ def _resolve_includes(text, base):
 
 
 def deck(bench, params, control):
-    """One run: the corner's header, the cells, a bench body from benches/ and its .control block."""
+    """One run: the corner's header, the cells, a bench body from benches/, its parameters
+    (after the body, so that they override its defaults) and its .control block."""
     body_path = ROOT / "benches" / bench
     body = body_path.read_text().splitlines()
     title, body = body[0], "\n".join(body[1:])
@@ -55,10 +56,12 @@ def deck(bench, params, control):
         title,
         f".include {signoff_file('HEADER')}",
         f".include {signoff_file('NETLIST')}",
-        *(f".param {name}={value}" for name, value in params.items()),
         _resolve_includes(body, body_path.parent),
+        *(f".param {name}={value}" for name, value in params.items()),
         ".control",
         "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
         control.strip(),
         ".endc",
         ".end",

@@ -1,0 +1,179 @@
+"""Command benches of the VCO model: block simulations at the sign-off's corner, and the model built on them."""
+
+import os
+import sys
+
+import numpy as np
+
+from . import measure, model, spice, waveform
+
+DRIVE_HZ = 2.44e9  # the middle of the bands, for every code; see drive()
+DRIVE_FIRST, DRIVE_LAST, DRIVE_RISE = 0.8, 2.3, 45e-9
+REFERENCE_STOP, REFERENCE_FROM = 40e-9, 25e-9
+TUNING_ENDS = (0.2, 1.0)
+STEP = "2p"  # at 5 ps the drive run reads the capacitance 0.4 % low
+
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise measure.MeasureError(f"SIGNOFF_{name.upper()} is not set")
+    return value
+
+
+def figure(name, value):
+    if not np.isfinite(value):
+        raise measure.MeasureError(f"{name} is not a finite number")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+# BLOCK SIMULATIONS
+def drive(folder, code, tuning):
+    """The loaded core between sine sources of rising amplitude, as a describing function.
+
+    The drive is a pure sine at the middle of the bands, with the tank nodes' common mode held at ground.
+    The running core also carries a third harmonic (6 % of the fundamental at ff_cold) and a common-mode
+    ripple at 2f0, which the drive leaves out, so the model reads up to about 0.3 % high where the
+    amplitude is largest.
+    """
+    name = f"drive_code{code}_vt{tuning:g}"
+    control = f"""
+option method=gear reltol=1e-4
+save i(vsense_p) i(vsense_n)
+tran {STEP} {DRIVE_RISE} 0 {STEP}
+wrdata {name}.txt i(vsense_p) i(vsense_n)
+"""
+    params = {"code": code, "vt": tuning, "drive_hz": DRIVE_HZ, "amp_first": DRIVE_FIRST,
+              "amp_last": DRIVE_LAST, "amp_rise": DRIVE_RISE}
+    spice.run(folder, name, spice.deck("model_drive.sp", params, control))
+    table = waveform.read_table(folder / f"{name}.txt")
+
+    current = (table["i(vsense_p)"] - table["i(vsense_n)"]) / 2
+    rate = (DRIVE_LAST - DRIVE_FIRST) / DRIVE_RISE
+    cycles = measure.cycle_admittance_table(table["time"], current, lambda time: DRIVE_FIRST + rate * time,
+                                            DRIVE_HZ, skip=4)
+    return model.CoreAdmittance(*cycles)
+
+
+def reference(folder, code, tuning):
+    """The loaded core with its tank, running: the transistors that the model must match."""
+    name = f"reference_code{code}_vt{tuning:g}"
+    control = f"""
+option method=gear reltol=1e-4
+save v(tp) v(tn)
+tran {STEP} {REFERENCE_STOP} 0 {STEP}
+wrdata {name}.txt v(tp) v(tn)
+"""
+    spice.run(folder, name, spice.deck("model_reference.sp", {"code": code, "vt": tuning}, control))
+    table = waveform.read_table(folder / f"{name}.txt")
+    differential = table["v(tp)"] - table["v(tn)"]
+    frequency = measure.frequency(table["time"], differential, REFERENCE_FROM)
+    amplitude = measure.amplitude(table["time"], differential, REFERENCE_FROM)
+    return frequency, amplitude
+
+
+def error_pct(modelled, simulated):
+    return 100 * abs(modelled - simulated) / simulated
+
+
+# BENCHES
+def agreement(folder):
+    code = int(float(setting("code")))
+    errors = []
+    for tuning in TUNING_ENDS:
+        tag = f"{tuning:g}".replace(".", "p")
+        frequency, amplitude = model.oscillation(drive(folder, code, tuning))
+        simulated, simulated_amplitude = reference(folder, code, tuning)
+        figure(f"f_model_{tag}_mhz", frequency / 1e6)
+        figure(f"f_transistor_{tag}_mhz", simulated / 1e6)
+        figure(f"amp_model_{tag}_mv", amplitude * 1e3)
+        figure(f"amp_transistor_{tag}_mv", simulated_amplitude * 1e3)
+        errors.append(error_pct(frequency, simulated))
+    figure("f_err_pct", max(errors))
+
+
+# FREQUENCY TABLE FOR THE SEARCH
+CODES = range(8)
+HOLD_V = 0.6
+SHAPE_CODE = 4
+TABLE_GRID = [round(0.05 * step, 2) for step in range(25)]  # 0 to 1.2 V
+
+
+def tuning_shape(folder):
+    """Frequency against tuning of the middle band, relative to its value at the hold voltage."""
+    points = [(tuning, model.oscillation(drive(folder, SHAPE_CODE, tuning))[0]) for tuning in (0.2, HOLD_V, 1.0)]
+    coefficients = np.polyfit([tuning for tuning, _ in points], [frequency for _, frequency in points], 2)
+    held = np.polyval(coefficients, HOLD_V)
+    return lambda tuning: float(np.polyval(coefficients, min(max(tuning, 0.2), 1.0)) / held)
+
+
+def frequency_table(folder):
+    """f(code, 0.6 V) from a drive run of each code; other tuning voltages follow the middle band's shape.
+
+    The search counts only at the hold voltage, so the shape serves only while the tuning line settles, and
+    it stays flat outside 0.2 to 1.0 V, which the line never leaves.
+    """
+    held = {code: model.oscillation(drive(folder, code, HOLD_V))[0] for code in CODES}
+    shape = tuning_shape(folder)
+    lines = ["# f(code, vtune) of the VCO model at this corner, written by python3 -m vigtank.model_bench",
+             "# code vtune_v f_mhz"]
+    for code in CODES:
+        lines += [f"{code} {tuning:.2f} {held[code] * shape(tuning) / 1e6:.3f}" for tuning in TABLE_GRID]
+    path = folder / "vco_table.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return held, path
+
+
+# LANDING
+CHANNELS_MHZ = sorted({2405 + 5 * k for k in range(16)} | {2402 + 2 * k for k in range(40)})
+START_V = (0.2, 1.0)
+
+
+def landing(folder):
+    from . import logic
+
+    held, table = frequency_table(folder)
+    for code in CODES:
+        figure(f"f_hold_code{code}_mhz", held[code] / 1e6)
+    searches = logic.search(table, CHANNELS_MHZ, START_V, folder)
+    if len(searches) != len(CHANNELS_MHZ) * len(START_V):
+        raise measure.MeasureError(f"{len(searches)} searches came back, {len(CHANNELS_MHZ) * len(START_V)} were run")
+    distances = {(run["channel"], run["start"]): abs(held[run["code"]] / 1e6 - run["channel"]) for run in searches}
+    (channel, _), worst = max(distances.items(), key=lambda item: item[1])
+    figure("worst_channel_mhz", channel)
+    figure("err_mhz", worst)
+    figure("windows_max", max(run["windows"] for run in searches))
+
+
+# CURVES FOR THE DATASHEET
+CURVE_TUNING = (0.2, 0.4, 0.6, 0.8, 1.0)
+
+
+def curves(folder):
+    """f and amplitude against tuning for every code, into curves.txt; a record, too long for CI."""
+    lines = ["# code vtune_v f_mhz amp_mv, VCO model at " + setting("corner")]
+    for code in CODES:
+        for tuning in CURVE_TUNING:
+            frequency, amplitude = model.oscillation(drive(folder, code, tuning))
+            lines.append(f"{code} {tuning:.2f} {frequency / 1e6:.3f} {amplitude * 1e3:.1f}")
+    (folder / "curves.txt").write_text("\n".join(lines) + "\n")
+    figure("points", len(lines) - 1)
+
+
+BENCHES = {"model": agreement, "landing": landing, "curves": curves}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m vigtank.model_bench {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](spice.run_folder())
+    except (measure.MeasureError, model.ModelError, spice.SpiceError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
