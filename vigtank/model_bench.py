@@ -5,10 +5,10 @@ import sys
 
 import numpy as np
 
-from . import measure, model, spice, waveform
+from . import logic, measure, model, spice, waveform
 
 DRIVE_HZ = 2.44e9  # the middle of the bands, for every code; see drive()
-DRIVE_FIRST, DRIVE_LAST, DRIVE_RISE = 0.8, 2.3, 45e-9
+DRIVE_FIRST, DRIVE_LAST, DRIVE_RISE = 0.4, 2.3, 57e-9
 REFERENCE_STOP, REFERENCE_FROM = 40e-9, 25e-9
 TUNING_ENDS = (0.2, 1.0)
 STEP = "2p"  # at 5 ps the drive run reads the capacitance 0.4 % low
@@ -130,8 +130,6 @@ START_V = (0.2, 1.0)
 
 
 def landing(folder):
-    from . import logic
-
     held, table = frequency_table(folder)
     for code in CODES:
         figure(f"f_hold_code{code}_mhz", held[code] / 1e6)
@@ -169,7 +167,7 @@ def main(argv):
         return 2
     try:
         BENCHES[argv[1]](spice.run_folder())
-    except (measure.MeasureError, model.ModelError, spice.SpiceError) as error:
+    except (logic.LogicError, measure.MeasureError, model.ModelError, spice.SpiceError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     return 0
