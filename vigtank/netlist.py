@@ -130,3 +130,34 @@ def devices(path):
     if not found:
         raise MeasureError(f"{path}: no kit MOS below the top level")
     return found
+
+
+def leaves(path, cell, prefix=""):
+    """Every instance of a cell that the file does not define, below cell, as (name, kit cell, nets)."""
+    subckts, _, nets = _parse(_lines(path, top=True))
+    if subckts.get(cell) is None:
+        raise MeasureError(f"{path}: no single definition of {cell}")
+    found = []
+
+    def walk(body, inner, ports, stack):
+        for line in body:
+            head = _head(line.split())
+            if len(head) < 2:
+                raise MeasureError(f"instance without a subcircuit: {line}")
+            name, nodes, kind = inner + head[0], head[1:-1], head[-1]
+            mapped = [ports.get(node, node if node in nets else inner + node) for node in nodes]
+            if kind not in subckts:
+                found.append((prefix + name, kind, tuple(mapped)))
+                continue
+            if subckts[kind] is None:
+                raise MeasureError(f"{name}: two different definitions of {kind}")
+            if kind in stack:
+                raise MeasureError(f"{kind} instantiates itself")
+            kind_ports, kind_body = subckts[kind]
+            if len(nodes) != len(kind_ports):
+                raise MeasureError(f"{name}: {kind} has {len(kind_ports)} ports, given {len(nodes)} nodes")
+            walk(kind_body, name + ".", dict(zip(kind_ports, mapped)), stack + (kind,))
+
+    ports, body = subckts[cell]
+    walk(body, "", {port: port for port in ports}, (cell,))
+    return found
