@@ -53,16 +53,19 @@ built* (the part does not exist yet, listed in ``signoff/pending``).
        source impedance.
      - Medium
      - A 10 pF cap_cmim bypass on vtune inside ``vco_core``.
-     - ``band`` prints vtune_ripple_mv; ``model_agrees`` comes with the model
-     - covered for band (vtune_ripple_mv on the extracted core); model not
-       built
+     - ``band`` prints vtune_ripple_mv; the model's drive runs and its
+       transistor reference (``model``, row ``model_agrees``) carry the bypass
+       and the 200 ohm tuning driver
+     - covered
    * - R5
      - The Leeson estimate used 2kT and read 3 dB optimistic.
      - High
      - The model uses Ps = A^2/(2 Rp).
-     - A model unit test: 1 V peak, 300 ohm, F = 1, Q = 10, 300 K,
-       2.441 GHz gives -140.8 dBc/Hz at 3 MHz
-     - not built
+     - Unit tests of ``vigtank.model.leeson_dbc`` and of the ``pnoise`` path
+       from a noise table: 1 V peak, 300 ohm, F = 1, Q = 10, 300 K,
+       2.441 GHz gives -140.8 dBc/Hz at 3 MHz, and 2kT in place of 4kT or a
+       swapped sign fails (``tests/test_model.py``, ``tests/test_pnoise.py``)
+     - covered
    * - R6
      - Clearing a bank bit while running forward-biases its switch nodes for
        many cycles.
@@ -70,9 +73,11 @@ built* (the part does not exist yet, listed in ``signoff/pending``).
      - Separate gate and bias per bit; bias to vdd first, the gate low about
        100 ns later; reset leaves code 7.
      - ``ratings`` switches bit 2 as the search would (7 to 3, 0 to 4) at
-       0.6 V; the logic bench checking the order and delay comes with
-       band_select
-     - covered for ratings; logic not built
+       0.6 V; the ``logic`` bench checks on every code change that no bit has
+       gate and bias low together, that an off bit raises bias first and
+       drops its gate 100 to 200 ns later, and the reverse for an on bit, and
+       that reset leaves code 7
+     - covered
    * - R7
      - sg13_lv buffer inputs see 1.85 V gate to drain during start-up at
        ff_cold.
@@ -123,8 +128,12 @@ built* (the part does not exist yet, listed in ``signoff/pending``).
      - band_select waits a stated settling time after hold_vtune before its
        first window; the time is published as the tuning driver's limit, and
        the landing bench starts from 0.2 V and from 1.0 V with that settling.
-     - ``landing`` with both starting voltages
-     - not built
+     - ``band_select`` waits 256 clk_ref cycles (8 us) after hold_vtune; the
+       README gives the tuning driver's limit as a time constant of at most
+       1.5 us. The ``logic`` bench fails any window opened sooner, and both
+       ``logic`` and ``landing`` start every search from 0.2 V and from
+       1.0 V, with the tuning line settling at 1.5 us
+     - covered
    * - S2
      - The specification asks for the kit's LU.b and wide-metal spacing rules
        to be measured by a script of the project's own beside the DRC deck,

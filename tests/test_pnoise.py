@@ -28,10 +28,10 @@ def test_leeson_catches_half_the_noise_and_the_amplitude():
 
 
 def test_noise_factor_of_the_tank_alone_is_one():
-    assert pnoise.noise_factor(FOUR_KT_300 / 300, 1 / 300, 300.0) == pytest.approx(1.0, rel=1e-9)
-    assert pnoise.noise_factor(FOUR_KT_300 / 150, 1 / 300, 300.0) == pytest.approx(2.0, rel=1e-9)
-    with pytest.raises(MeasureError):
-        pnoise.noise_factor(FOUR_KT_300 / 300, -1 / 300, 300.0)
+    assert model.noise_factor(FOUR_KT_300 / 300, 1 / 300, 300.0) == pytest.approx(1.0, rel=1e-9)
+    assert model.noise_factor(FOUR_KT_300 / 150, 1 / 300, 300.0) == pytest.approx(2.0, rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.noise_factor(FOUR_KT_300 / 300, -1 / 300, 300.0)
 
 
 # RESISTOR THROUGH NGSPICE
@@ -78,7 +78,7 @@ def test_lone_resistor_loss_and_quiet_noise(signoff_env):
     conductance = pnoise.loaded_conductance(waveform.read_table(signoff_env / "loss.txt"), STATE["f0"])
     assert conductance == pytest.approx(1 / 300, rel=1e-4)
     density = pnoise.quiet_density(signoff_env / "quiet.raw", STATE["f0"])
-    assert pnoise.noise_factor(density, conductance, 300.0) == pytest.approx(1.0, rel=5e-3)
+    assert model.noise_factor(density, conductance, 300.0) == pytest.approx(1.0, rel=5e-3)
 
 
 def test_missing_instant_fails(signoff_env):

@@ -60,6 +60,18 @@ def parallel_inductance(frequency, elements=None):
 
 
 # PHASE NOISE
+def noise_factor(density, conductance, temperature):
+    """Short-circuit noise current density over the loaded tank's own thermal noise, 4 k T G."""
+    if not (density > 0 and conductance > 0 and temperature > 0):
+        raise ModelError("noise density, conductance and temperature must be positive")
+    return density / (4 * BOLTZMANN * temperature * conductance)
+
+
+def loaded_quality(frequency, conductance):
+    """The tank's susceptance at f0 over the loaded conductance, since at f0 the core cancels that susceptance."""
+    return abs(tank_admittance(frequency).imag) / conductance
+
+
 def carrier_power(amplitude, resistance):
     """Power of a differential peak amplitude in the loaded tank's parallel resistance."""
     return amplitude**2 / (2 * resistance)

@@ -9,7 +9,7 @@ from . import logic, measure, model, spice, waveform
 
 DRIVE_HZ = 2.44e9  # the middle of the bands, for every code; see drive()
 DRIVE_FIRST, DRIVE_LAST, DRIVE_RISE = 0.4, 2.3, 57e-9
-REFERENCE_STOP, REFERENCE_FROM = 40e-9, 25e-9
+REFERENCE_STOP, REFERENCE_FROM = 25e-9, 10e-9  # from its operating point the core settles within 5 ns
 TUNING_ENDS = (0.2, 1.0)
 STEP = "2p"  # at 5 ps the drive run reads the capacitance 0.4 % low
 

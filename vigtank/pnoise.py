@@ -262,26 +262,14 @@ def quiet_density(path, f0):
 
 # ESTIMATE
 
-def noise_factor(density, conductance, temperature):
-    """Short-circuit noise current density over the loaded tank's own thermal noise, 4 k T G."""
-    if not (density > 0 and conductance > 0 and temperature > 0):
-        raise measure.MeasureError("noise density, conductance and temperature must be positive")
-    return density / (4 * model.BOLTZMANN * temperature * conductance)
-
-
-def loaded_quality(f0, conductance):
-    """The tank's susceptance at f0 over the loaded conductance, since at f0 the core cancels that susceptance."""
-    return abs(model.tank_admittance(f0).imag) / conductance
-
-
 def estimate(state, spectra, conductance, temperature):
     """Leeson's estimate at OFFSET with the instants' noise averaged in equal weights."""
     # Equal weights give the time average of the cyclostationary noise. The
     # impulse sensitivity, which counts the instants near the zero crossings
     # more, is not applied, so the figure is an estimate and is reported as one.
     density = sum(total for total, _ in spectra) / len(spectra)
-    factor = noise_factor(density, conductance, temperature)
-    quality = loaded_quality(state["f0"], conductance)
+    factor = model.noise_factor(density, conductance, temperature)
+    quality = model.loaded_quality(state["f0"], conductance)
     resistance = 1 / conductance
     level = model.leeson_dbc(state["f0"], OFFSET, state["amplitude"], resistance, factor, quality, temperature)
     return {"level": level, "amplitude": state["amplitude"], "f0": state["f0"], "factor": factor,
@@ -324,7 +312,7 @@ def tuning_end(folder, end, params, core, temperature, vdd):
     # the figures below.
     spice.run(folder, "loss", spice.deck("pnoise_loss.sp", params, loss_control(state["f0"])))
     conductance = loaded_conductance(waveform.read_table(folder / "loss.txt"), state["f0"])
-    quiet = noise_factor(quiet_density(folder / "quiet.raw", state["f0"]), conductance, temperature)
+    quiet = model.noise_factor(quiet_density(folder / "quiet.raw", state["f0"]), conductance, temperature)
     if not QUIET_FACTOR[0] <= quiet <= QUIET_FACTOR[1]:
         raise NoiseError(f"with the pair off the tank's noise is {quiet:.3g} times its thermal noise")
 
@@ -359,7 +347,7 @@ def main():
         end, level = worst_level(levels)
         print(f"* worse tuning end: {TUNING[end]:g} V")
         print(f"l3m_dbc = {level:.6g}")
-    except (measure.MeasureError, spice.SpiceError) as error:
+    except (measure.MeasureError, model.ModelError, spice.SpiceError) as error:
         sys.exit(f"pnoise: {error}")
 
 
