@@ -13,7 +13,7 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists test signoff pending records layout extracted clean
+.PHONY: all setup netlists test signoff pending records layout extracted flow clean
 all: netlists
 
 setup:
@@ -21,7 +21,7 @@ setup:
 	if [ -n "$$missing" ]; then \
 	    DEBIAN_FRONTEND=noninteractive apt-get update -q && \
 	    DEBIAN_FRONTEND=noninteractive apt-get install -y -q $$missing; fi
-	@for tool in xschem ngspice magic signoff; do \
+	@for tool in xschem ngspice magic signoff openroad yosys; do \
 	    command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@mkdir -p build/bin
 	ln -sf /usr/bin/python3 build/bin/python3
@@ -68,6 +68,11 @@ extracted: netlists layout
 # Picture of the drawn core, generated here and committed
 doc/layout_vco_core.png: layout/core_png.py layout
 	$(KLAYOUT_PYTHON) layout/core_png.py build/layout/vco_core.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@
+
+# LOGIC
+# The stock OpenROAD flow of band_select, routed and timed at the slow and fast corners
+flow:
+	python3 -m vigtank.flow
 
 # DESIGN RECORDS
 # Runs too long or too special for CI. Each record is generated here and committed.
