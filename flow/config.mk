@@ -9,9 +9,9 @@ export SYNTH_HDL_FRONTEND = slang
 export ABC_CLOCK_PERIOD_IN_PS = 6000
 
 # FLOORPLAN
-export CORE_UTILIZATION = 50
+export CORE_UTILIZATION = 60
 export CORE_ASPECT_RATIO = 1
-export PLACE_DENSITY = 0.65
+export PLACE_DENSITY = 0.72
 
 # Tracks on the cells' 0.48 by 0.42 um grid, since the platform's miss it and
 # slow the router down
