@@ -179,3 +179,45 @@ Figures are from the schematic unless said otherwise.
 - Symptom: on the extracted core with the final sizes the locked corners hold every budget, but at the MIM crossings (`doc/runs/crossings.txt`) cover_low reads 2430.8 MHz at ss_cold_mimlow, cover_high 2477.7 MHz at ff_hot_mimhigh, band code 7 at 0.6 V 2479.9 MHz at ss_cold_mimlow and band code 0 at 0.6 V 2448.3 MHz at ff_hot_mimhigh, and the step from code 0 to 1 is 37.7 and 38.9 MHz at the two crossings with cap_cmim high. The supply crossings (ss_cold_hv, ff_hot_lv) meet every one of these.
 - Cause: the same 20 % of cap_cmim. To reach 2400 MHz at the slow crossing with low MIM and 2483.5 MHz at the fast crossing with high MIM, the span from code 0 to code 7 would have to grow by about 3 %, which puts the steps at ss_hot near 42 MHz, past the 36 MHz that the landing row needs at the locked corners. The varactor cannot take it either: KVCO is already 104 MHz/V at ss_cold, against the specification's 150.
 - Fix: none. The crossing rows stay in `signoff/crossings.toml`, listed in `signoff/pending` with their figures after these three attempts.
+
+## Model capacitance read low with a 5 ps step
+
+- Symptom: the model's frequency at tt, code 7, 0.6 V was 0.24 % below the transistor run, against 0.05 % with the same drive at 2 ps.
+- Cause: the drive run's capacitance depends on the time step far more than the free-running transient does (0.4 % against 0.09 % between 5 and 2 ps), because the fundamental of a driven current is read from a few dozen points a cycle.
+- Fix: the model's drive runs and its transistor reference both use a 2 ps step.
+
+## Rising drive amplitude read as conductance
+
+- Symptom: on a known 250 ohm and 2.1 pF load, the cycle-by-cycle describing function gave 1.5 % too much conductance.
+- Cause: under a rising amplitude a capacitance draws C dA/dt in phase with the drive, and its quadrature current, growing over the cycle, leaks into the in-phase part by an amount that depends on the cycle's starting phase.
+- Fix: `measure.cycle_admittance_table` takes the leak off (half of C dA/dt over A for a cycle that starts at the sine's zero), and resamples each cycle on exactly one period. The known load now reads within 0.2 %.
+
+## Model high at the largest amplitudes
+
+- Symptom: at ff_cold, code 0 the model read 0.27 to 0.29 % above the transistor run, and its amplitude 3 % high, while ss_hot agreed within 0.04 %.
+- Cause: the running core carries a third harmonic of 6 % of the fundamental there, and a common-mode ripple of 70 to 100 mV at 2f0, which a pure sine drive leaves out. Letting the drive's common mode float on the tank (attempt 1) took the model to 0.49 % high, and driving each code near its own band (attempt 2) to 0.40 %.
+- Fix: no change. The pinned drive at one frequency stays inside the specification's 0.5 %, and `vigtank.model_bench.drive` states the limit.
+
+## Drive range below the core's amplitude
+
+- Symptom: the landing bench stopped with "the core's loss never balances the tank's" on a core with a larger bank.
+- Cause: the drive started at 0.8 V, above the amplitude of the weakest codes.
+- Fix: the drive rises from 0.4 to 2.3 V over 57 ns, at the same rate.
+
+## Model fault that the landing row could not see
+
+- Symptom: bank MIMs at half area moved every step to about half, yet every channel still landed within 20 MHz at ff_hot, and MIMs at twice the area left code 6 dead at ss_cold, which voided the landing bench instead of failing its row.
+- Cause: the plan spans about 190 MHz in steps of 24 to 30 MHz, so halving the bank still covers the 78 MHz of channels; doubling it takes the tank's loss past the pair's gain in the upper codes at ss_cold.
+- Fix: the circuit fault swaps the unit counts of bits 0 and 1 in the layout script and the core netlist alike. The frequency then no longer falls steadily with the code, and landing reads 23.9 MHz at tt.
+
+## Phase-noise transient started from rest
+
+- Symptom: with a kick at t = 0 and no operating point, the amplitude at 25 to 40 ns read 2.2 % low and f0 about 5 MHz high (tt, code 7, 1.0 V), still creeping at 80 ns.
+- Cause: the kick pumps the bank's switch nodes to about 0.26 V, and they drain back through rhigh with a time constant near 20 ns.
+- Fix: the phase-noise and model transients start from the operating point with the tank nodes held by .ic, and settle within 5 ns.
+
+## Stock flow on the IHP platform
+
+- Symptom: synthesis mapped for 31.25 ns, the clock tree broke the fanout limit at the clk_ref root, and the final report held one setup figure over both corners and no hold.
+- Cause: the platform takes the first period in the SDC for ABC, a buffer distance of 100 um let the root drive 16 buffers, and the stock report times the corners in one session.
+- Fix: `ABC_CLOCK_PERIOD_IN_PS = 6000`, `CTS_BUF_DISTANCE = 50`, and `flow/run.sh` times each corner in its own OpenSTA session from the routed database and its parasitics.

@@ -1,0 +1,113 @@
+# vigtank datasheet
+
+vigtank is a 2.4 GHz ISM-band LC VCO hard macro for IHP SG13G2, for a low-power transceiver at 1.14 to 1.26 V and -40 to 85 C. We built it around the tail-less PMOS cross-coupled core with a second-harmonic filter of Qian and Kim (*2.4 GHz CMOS LC VCO with Low Phase Noise*), moved from 1.8 V to 1.2 V, and added a 3-bit band bank with a counting band search so that the bands cover 2400 to 2483.5 MHz at every corner.
+
+These are engineering notes. Each figure names the run that made it and whether it comes from the model, the schematic or the extracted core.
+
+## Blocks
+
+```
+  vdd -- 29 ohm rppd, 20 pF -- Lf 1.2 nH, Q 8 (off-core) -- cs
+                                                            |
+                 [pair: 2 x 96 x 10/0.5 um sg13_hv PMOS, gates crossed, wells on cs]
+            tp --+------------------------------------------+-- tn
+                 |  tank 2 nH, Q 10, tap at ground (off-core) |
+                 [varactors: 2 x 90 x 5/0.5 um sg13_hv PMOS]  <- vtune, 10 pF bypass
+                 [bank: 7 units 1:2:4, 12.4 um MIMs, sg13_hv NMOS switch] <- gate[2:0], bias[2:0]
+                 [fixed MIM 6 um a node]
+                 [buffer: AC-coupled sg13_lv pair under sg13_lv cascodes] -> lo_p, lo_n
+                 [prescaler: limiter, 4 x TSPC /2] -> div16
+                 [band_select, sg13g2_stdcell] <- clk_ref, start, chan_mhz -> gate, bias, hold_vtune
+```
+
+The drawn core (`vco_core`: pair, varactors, bank, fixed MIM and tuning bypass) is one Magic script, `layout/vco_core.tcl`. Its area is 24,631 um2, the sign-off's figure from `signoff run signoff/vco_core.toml`. The tank and filter inductors are lumped models outside it; the buffer and prescaler are schematics.
+
+![Drawn core](layout_vco_core.png)
+
+## Ports and supplies
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.14 to 1.26 V | one supply for core, buffer and prescaler |
+| vtune | analog in | 0.2 to 1.0 V | varactor tuning; 10 pF on chip, driven through the PLL's loop filter |
+| gate[2:0] | digital in | 0 or vdd | bank switch gates, from band_select |
+| bias[2:0] | digital in | 0 or vdd | bank switch-node bias through rhigh, from band_select |
+| lo_p, lo_n | analog out | >= 0.4 V peak a node | open-drain outputs to the mixer (150 fF and 500 ohm to vdd a side) |
+| div16 | digital out | 0 to vdd | tank frequency over 16 (136 to 170 MHz), to band_select |
+| clk_ref | digital in | 32 MHz | band_select's reference clock |
+| rst_n | digital in | low active | asynchronous reset; leaves code 7 |
+| start | digital in | rising edge | starts a band search |
+| chan_mhz[11:0] | digital in | MHz | wanted channel |
+| hold_vtune | digital out | high during a search | asks the PLL to hold vtune at 0.6 V |
+| busy, done | digital out | | search running; search finished, code applied |
+
+A bank bit is on with its gate high and its bias low, so that its switch nodes sit at ground; it is off with the gate low and the bias at vdd. Code 0 has every bit off and gives the highest band.
+
+## Calibration
+
+band_select finds the band for a channel with tuning held at 0.6 V:
+
+1. On a rising edge of start it raises hold_vtune and busy and waits 256 clk_ref cycles (8 us) for the tuning line. **The tuning driver must settle vtune with a time constant of at most 1.5 us** once hold_vtune rises, so that a line arriving from 0.2 V or 1.0 V is within 2 mV (0.2 MHz) of 0.6 V at the first window.
+2. It searches the three bits from the MSB. Each trial code is applied, the core gets 16 cycles (500 ns) to settle, and div16 is counted over 512 clk_ref cycles (16 us). The count is the frequency in MHz. A trial bit is kept while the count is at or above chan_mhz.
+3. Of the two codes that bracket the channel it keeps the nearer. If no bit was kept, code 0 gets a fourth window.
+4. It applies the final code, drops hold_vtune and busy, and raises done.
+
+A search takes 59 us with three windows and 76 us with four. A bit turns off in two steps: bias goes to vdd with the gate still high, and the gate falls 4 cycles (125 ns, three rhigh time constants) later. A bit turns on gate first, with the bias falling 125 ns later. The switch nodes therefore never float at ground with the switch open, where the tank would pump them past their junctions.
+
+div16 runs at up to about 170 MHz and is counted in its own clock domain. The window enable enters that domain through two flops, and clk_ref reads the count 8 cycles after the window closes, when it has stopped.
+
+## Results
+
+Figures from `bash .ci/run` on a clean clone (see the README for the commit), at the five corners of the specification's limits: tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C), ff_cold and ff_hot (1.26 V, -40 and 85 C). "Extracted" means the extracted core with the buffer and prescaler schematics, the lumped tank and the filter model.
+
+RESULTS_TABLE
+
+## Model
+
+The model (`vigtank/model.py`) gives frequency, amplitude and phase noise at a corner from block simulations of the extracted core at that corner, made in the same run.
+
+- **Describing function.** The loaded core (pair, varactors, bank, buffer, feed, filter and the well's junction) is driven between tp and tn by a sine of 2.44 GHz whose amplitude rises from 0.4 to 2.3 V over 57 ns. The fundamental of the current over each cycle gives the core's large-signal conductance G(A) and capacitance C(A), the pair's and varactors' capacitance at that amplitude included.
+- **Amplitude.** The steady amplitude is where G(A) cancels the tank's loss.
+- **Frequency.** f = 1/(2 pi sqrt(Lp C(A))), with Lp the tank's parallel-equivalent inductance at f, iterated to a fixed point.
+- **Phase noise.** Leeson's estimate, L = 2 F k T / Ps (f0/(2 QL df))^2 with Ps = A^2/(2 Rp). The noise factor comes from .noise runs at eight instants of the running cycle with the tank nodes held at their running values, averaged with equal weights. That is the time average of the cyclostationary noise, without weighting by the impulse sensitivity, so it is an estimate. QL and Rp come from an AC run with the pair held off.
+
+The model leaves out the running core's third harmonic (6 % at ff_cold) and its common-mode ripple at 2f0, so it reads up to about 0.3 % high where the amplitude is largest.
+
+![Model frequency against tuning](model_frequency.png)
+
+![Model KVCO](model_kvco.png)
+
+![Model amplitude](model_amplitude.png)
+
+These curves are the record `doc/runs/model_curves.txt` (`make doc/runs/model_curves.txt`, model at each corner).
+
+## Start-up
+
+![Start-up at ss_hot, code 7](startup.png)
+
+The slowest start is in code 7 at ss_hot, from a 1 mV differential seed at the start of a 10 ns supply ramp (`make doc/startup.png`, extracted core).
+
+## Phase noise and the 2f0 filter
+
+![Phase-noise estimate with and without the filter](pnoise_filter.png)
+
+The record `doc/runs/pnoise_filter.txt` (`make doc/runs/pnoise_filter.txt`, model estimate at tt, extracted core) compares the estimate with the filter and with cs tied to the bypassed feed node. The filter buys about 3 dB in code 0 and 2 dB in code 7 at 3 MHz. Without it, the pair's share of the noise rises from about 37 % to 76 to 83 %.
+
+The running core does not show the filter's sharp resonance at 2f0. The conducting pair device ties cs to the tank through about 0.1 S, so the cycle-averaged susceptance at cs stays near zero from 3 to 5 GHz whatever Lf is. The filter row is listed as unmet (`doc/failures.md`).
+
+## Changes from the reference design
+
+| Reference (Qian and Kim) | vigtank | Reason |
+|---|---|---|
+| 0.18 um CMOS, 1.8 V | SG13G2 sg13_hv devices at 1.2 V | The transceiver's supply. The pair's gates and drains swing below ground and the varactors see about 2.1 V gate to well, so both use the 3.3 V devices, with L of 0.5 um where the kit states that rating. |
+| Tuning 2.28 to 2.55 GHz from one varactor band over 0 to 1.8 V | Eight bands of a 3-bit cap_cmim bank, each tuned over 0.2 to 1.0 V | A tail-less core's current and capacitance spread too far over corners for one band at 1.2 V; the bank and a counting search put a band on every channel. |
+| No tail source, current set by the pair | No tail source, 29 ohm rppd feed bypassed by 20 pF | Without it the core drew 11 mA at tt. rppd, because an rsil feed starved the core at ss_hot. |
+| 2f0 filter resonating with the cs capacitance | Lf 1.2 nH, Q 8, lumped | In the running core no Lf resonates at 2f0 (above). 1.2 nH still cuts the pair's 2f0 current to a third or less. |
+| On-chip tank inductor | Lumped 2 nH, Q 10 tank outside the core | The specification's tank model. |
+| No output stage | Cascoded open-drain buffer into the mixer model, TSPC /16 prescaler | The mixer needs 0.4 V a side, and the search counts div16. |
+| -138.5 dBc/Hz at 3 MHz, 7 mW | NOISE_FIGURE at 3 MHz (model estimate), POWER_FIGURE | A lower supply gives less swing for the same tank loss. |
+
+## Limits of this datasheet
+
+- The buffer, prescaler and logic are not drawn. LVS of the logic is not run, because the stock flow's `make lvs` does not compare anything as installed.
+- Rows still unmet, with their best figures and the three attempts behind each, are listed in `signoff/pending` and `doc/failures.md`.
