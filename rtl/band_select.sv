@@ -45,33 +45,49 @@ module band_select #(
     // DIV16 DOMAIN
     // The window enable crosses by two flops. The count stops within two div16
     // periods of the window closing and is read DRAIN_CYCLES of clk_ref later,
-    // when it no longer moves.
+    // when it no longer moves. Each window that opens here flips
+    // window_toggle, so that a dead div16 reads as a count of 0 rather than
+    // as the last window's count.
     logic        window_s1, window_s2, window_s3;
+    logic        window_toggle;
     logic [11:0] count_div;
 
     always_ff @(posedge div16 or negedge rst_n) begin
         if (!rst_n) begin
-            window_s1 <= 1'b0;
-            window_s2 <= 1'b0;
-            window_s3 <= 1'b0;
-            count_div <= '0;
+            window_s1     <= 1'b0;
+            window_s2     <= 1'b0;
+            window_s3     <= 1'b0;
+            window_toggle <= 1'b0;
+            count_div     <= '0;
         end else begin
             window_s1 <= window;
             window_s2 <= window_s1;
             window_s3 <= window_s2;
-            if (window_s2 && !window_s3)
-                count_div <= 12'd1;
-            else if (window_s2 && count_div != 12'hfff)
+            if (window_s2 && !window_s3) begin
+                count_div     <= 12'd1;
+                window_toggle <= !window_toggle;
+            end else if (window_s2 && count_div != 12'hfff)
                 count_div <= count_div + 12'd1;
         end
     end
 
     // CLK_REF DOMAIN
+    logic toggle_s1, toggle_s2, toggle_before;
+
     always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n)
-            count_ref <= '0;
-        else if (state == DRAIN && timer == 10'd0)
-            count_ref <= count_div;
+        if (!rst_n) begin
+            toggle_s1     <= 1'b0;
+            toggle_s2     <= 1'b0;
+            toggle_before <= 1'b0;
+            count_ref     <= '0;
+        end else begin
+            toggle_s1 <= window_toggle;
+            toggle_s2 <= toggle_s1;
+            if (state == GUARD && timer == 10'd0)
+                toggle_before <= toggle_s2;
+            if (state == DRAIN && timer == 10'd0)
+                count_ref <= toggle_s2 != toggle_before ? count_div : 12'd0;
+        end
     end
 
     // DECISION ON THE COUNTED WINDOW

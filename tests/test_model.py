@@ -118,3 +118,35 @@ def test_cycle_admittance_needs_enough_cycles():
     t = np.linspace(0, 2e-9, 2001)
     with pytest.raises(measure.MeasureError):
         measure.cycle_admittance_table(t, np.cos(t * 1e10), lambda time: 1.0, 2.44e9)
+
+
+# THIRD HARMONIC
+
+def test_cycle_harmonic_reads_a_known_third():
+    frequency = 2.44e9
+    t = np.linspace(0, 10e-9, 40001)
+    current = 0.01 * np.sin(2 * np.pi * frequency * t) + 0.002 * np.cos(6 * np.pi * frequency * t + 0.5)
+    third = measure.cycle_harmonic_table(t, current, frequency, 3)
+    assert np.all(np.abs(third - 0.002 * np.exp(0.5j)) < 2e-6)
+    first = measure.cycle_harmonic_table(t, current, frequency, 1)
+    assert np.all(np.abs(first - (-0.01j)) < 2e-6)
+
+
+def test_third_harmonic_voltage_across_tank_and_core():
+    frequency, capacitance, current = 2.4e9, 2.0e-12, 1e-3
+    omega = 2 * math.pi * 3 * frequency
+    expected = -current / (model.tank_admittance(3 * frequency, ELEMENTS) + 1j * omega * capacitance)
+    voltage = model.third_harmonic_voltage(current, capacitance, frequency, ELEMENTS)
+    assert voltage == pytest.approx(expected)
+    # The core's capacitance at 3 f0 less the tank's 2 nH, whose loss hardly counts there
+    assert abs(voltage) == pytest.approx(current / (omega * capacitance - 1 / (omega * 2.001e-9)), rel=0.01)
+
+
+def test_local_fit_keeps_cycles_near_the_amplitude():
+    amplitudes = np.linspace(0.4, 2.3, 120)
+    core = model.CoreAdmittance(amplitudes, -10e-3 + 4e-3 * amplitudes, 2e-12 + 0.1e-12 * amplitudes**2)
+    local = core.near(1.5)
+    assert 1.24 < local.low < local.high < 1.76
+    assert local.capacitance(1.5) == pytest.approx(2.225e-12, rel=1e-6)
+    with pytest.raises(model.ModelError):
+        core.near(5.0)

@@ -346,3 +346,20 @@ def cycle_admittance_table(t, current, drive_amplitude, frequency, skip=2):
         conductances.append(admittance.real - 0.5 * capacitance * slope / amplitude)
         capacitances.append(capacitance)
     return np.array(amplitudes), np.array(conductances), np.array(capacitances)
+
+
+def cycle_harmonic_table(t, current, frequency, order, skip=2):
+    """Complex peak amplitude of the current's harmonic of this order over each whole drive cycle."""
+    t, current = _signal(t, current)
+    if not (frequency > 0 and order >= 1):
+        raise MeasureError(f"need a positive frequency and order, not {frequency:g} and {order}")
+    period = 1.0 / frequency
+    cycles = math.floor((t[-1] - t[0]) / period)
+    if cycles - skip < 8:
+        raise MeasureError(f"only {cycles} drive cycles, {skip + 8} needed")
+    phasors = []
+    for cycle in range(skip, cycles):
+        window = t[0] + cycle * period + period * np.arange(CYCLE_POINTS) / CYCLE_POINTS
+        phasors.append(2 * np.mean(np.interp(window, t, current) * np.exp(-2j * np.pi * order * frequency * window)))
+    return np.array(phasors)
+

@@ -90,26 +90,33 @@ def leeson_dbc(frequency, offset, amplitude, resistance, noise_factor, quality, 
 class CoreAdmittance:
     """Large-signal differential conductance and capacitance of the loaded core against amplitude.
 
-    Both come from one drive run whose amplitude rises slowly, and are smoothed by a cubic in A.
+    Both come from one drive run whose amplitude rises slowly, smoothed by a polynomial in A: a cubic over
+    the whole run, or a quadratic over the cycles near one amplitude (near()).
     """
 
-    ORDER = 3
-
-    def __init__(self, amplitudes, conductances, capacitances):
-        amplitudes = [float(value) for value in amplitudes]
-        if len(amplitudes) < 2 * (self.ORDER + 1):
-            raise ModelError(f"{len(amplitudes)} cycles are too few to fit the core")
-        if any(later <= earlier for earlier, later in zip(amplitudes, amplitudes[1:])):
+    def __init__(self, amplitudes, conductances, capacitances, order=3):
+        self.amplitudes = [float(value) for value in amplitudes]
+        self.conductances = [float(value) for value in conductances]
+        self.capacitances = [float(value) for value in capacitances]
+        if len(self.amplitudes) < 2 * (order + 1):
+            raise ModelError(f"{len(self.amplitudes)} cycles are too few to fit the core")
+        if any(later <= earlier for earlier, later in zip(self.amplitudes, self.amplitudes[1:])):
             raise ModelError("the drive amplitude does not rise from cycle to cycle")
-        self.low, self.high = amplitudes[0], amplitudes[-1]
-        self.conductance_fit = _polyfit(amplitudes, conductances, self.ORDER)
-        self.capacitance_fit = _polyfit(amplitudes, capacitances, self.ORDER)
+        self.low, self.high = self.amplitudes[0], self.amplitudes[-1]
+        self.conductance_fit = _polyfit(self.amplitudes, self.conductances, order)
+        self.capacitance_fit = _polyfit(self.amplitudes, self.capacitances, order)
 
     def conductance(self, amplitude):
         return _polyval(self.conductance_fit, amplitude)
 
     def capacitance(self, amplitude):
         return _polyval(self.capacitance_fit, amplitude)
+
+    def near(self, amplitude, half_width=0.25):
+        chosen = [index for index, value in enumerate(self.amplitudes) if abs(value - amplitude) <= half_width]
+        return CoreAdmittance([self.amplitudes[index] for index in chosen],
+                              [self.conductances[index] for index in chosen],
+                              [self.capacitances[index] for index in chosen], order=2)
 
 
 def _polyfit(x, y, order):
@@ -125,6 +132,13 @@ def _polyval(coefficients, x):
     return value
 
 
+def third_harmonic_voltage(current, capacitance, frequency, elements=None):
+    """Third harmonic across the tank when the core's harmonic current flows into the tank and the core's own
+    capacitance in parallel."""
+    omega = 2 * math.pi * 3 * frequency
+    return -current / (tank_admittance(3 * frequency, elements) + 1j * omega * capacitance)
+
+
 # STEADY STATE
 def steady_amplitude(core, tank_conductance):
     """Amplitude at which the pair's large-signal conductance just cancels the loaded tank's loss."""
@@ -138,7 +152,7 @@ def steady_amplitude(core, tank_conductance):
     raise ModelError(f"the core's loss never balances the tank's between {core.low:.3g} and {core.high:.3g} V")
 
 
-def oscillation(core, elements=None, guess=2.44e9):
+def balance(core, elements=None, guess=2.44e9):
     """Frequency and amplitude at which core and tank balance, found by fixed-point iteration."""
     frequency = guess
     for _ in range(50):
@@ -151,3 +165,9 @@ def oscillation(core, elements=None, guess=2.44e9):
             return following, amplitude
         frequency = following
     raise ModelError("frequency and amplitude do not settle")
+
+
+def oscillation(core, elements=None, guess=2.44e9):
+    """The balance on the whole run, then again on the cycles near the amplitude found."""
+    frequency, amplitude = balance(core, elements, guess)
+    return balance(core.near(amplitude), elements, frequency)

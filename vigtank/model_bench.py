@@ -28,15 +28,12 @@ def figure(name, value):
 
 
 # BLOCK SIMULATIONS
-def drive(folder, code, tuning):
-    """The loaded core between sine sources of rising amplitude, as a describing function.
+SKIP_CYCLES = 4  # the tank's inductor current starts with an offset that decays in 0.65 ns
 
-    The drive is a pure sine at the middle of the bands, with the tank nodes' common mode held at ground.
-    The running core also carries a third harmonic (6 % of the fundamental at ff_cold) and a common-mode
-    ripple at 2f0, which the drive leaves out, so the model reads up to about 0.3 % high where the
-    amplitude is largest.
-    """
-    name = f"drive_code{code}_vt{tuning:g}"
+
+def drive_run(folder, code, tuning, third=None):
+    """One drive of the loaded core: amplitude, conductance, capacitance and third-harmonic current per cycle."""
+    name = f"drive_code{code}_vt{tuning:g}_{'second' if third else 'first'}"
     control = f"""
 option method=gear reltol=1e-4
 save i(vsense_p) i(vsense_n)
@@ -45,13 +42,33 @@ wrdata {name}.txt i(vsense_p) i(vsense_n)
 """
     params = {"code": code, "vt": tuning, "drive_hz": DRIVE_HZ, "amp_first": DRIVE_FIRST,
               "amp_last": DRIVE_LAST, "amp_rise": DRIVE_RISE}
+    if third:
+        params.update(third)
     spice.run(folder, name, spice.deck("model_drive.sp", params, control))
     table = waveform.read_table(folder / f"{name}.txt")
-
     current = (table["i(vsense_p)"] - table["i(vsense_n)"]) / 2
     rate = (DRIVE_LAST - DRIVE_FIRST) / DRIVE_RISE
     cycles = measure.cycle_admittance_table(table["time"], current, lambda time: DRIVE_FIRST + rate * time,
-                                            DRIVE_HZ, skip=4)
+                                            DRIVE_HZ, skip=SKIP_CYCLES)
+    harmonic = measure.cycle_harmonic_table(table["time"], current, DRIVE_HZ, 3, skip=SKIP_CYCLES)
+    return cycles, harmonic
+
+
+def drive(folder, code, tuning):
+    """The loaded core's describing function, from two drives.
+
+    The first drive is a pure sine. Its third-harmonic current, flowing into the tank and the core's own
+    capacitance, gives the third harmonic that the running core carries at each amplitude (6 % of the
+    fundamental at ff_cold). The second drive carries that harmonic too, and its fundamental gives the core.
+    """
+    (amplitudes, _, capacitances), currents = drive_run(folder, code, tuning)
+    voltages = [model.third_harmonic_voltage(current, capacitance, DRIVE_HZ)
+                for current, capacitance in zip(currents, capacitances)]
+    real = np.polyfit(amplitudes, np.real(voltages), 2)[::-1]
+    imaginary = np.polyfit(amplitudes, np.imag(voltages), 2)[::-1]
+    third = {f"third_re{power}": float(real[power]) for power in range(3)}
+    third.update({f"third_im{power}": float(imaginary[power]) for power in range(3)})
+    cycles, _ = drive_run(folder, code, tuning, third)
     return model.CoreAdmittance(*cycles)
 
 
@@ -68,7 +85,10 @@ wrdata {name}.txt v(tp) v(tn)
     table = waveform.read_table(folder / f"{name}.txt")
     differential = table["v(tp)"] - table["v(tn)"]
     frequency = measure.frequency(table["time"], differential, REFERENCE_FROM)
-    amplitude = measure.amplitude(table["time"], differential, REFERENCE_FROM)
+
+    # The model's amplitude is the fundamental's, which the running core's
+    # third harmonic keeps apart from the waveform's peak.
+    amplitude = abs(measure.harmonic(table["time"], differential, frequency, REFERENCE_FROM))
     return frequency, amplitude
 
 
@@ -87,7 +107,7 @@ def agreement(folder):
         figure(f"f_model_{tag}_mhz", frequency / 1e6)
         figure(f"f_transistor_{tag}_mhz", simulated / 1e6)
         figure(f"amp_model_{tag}_mv", amplitude * 1e3)
-        figure(f"amp_transistor_{tag}_mv", simulated_amplitude * 1e3)
+        figure(f"amp_fundamental_{tag}_mv", simulated_amplitude * 1e3)
         errors.append(error_pct(frequency, simulated))
     figure("f_err_pct", max(errors))
 

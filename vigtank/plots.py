@@ -79,7 +79,7 @@ def model_curves(record, frequency_png):
         codes = sorted(curves[corner])
         axes.plot(codes, [curves[corner][code][2].min() for code in codes], "o-", color=COLOURS[corner], label=corner)
     axes.set_xlabel("band code")
-    axes.set_ylabel("differential peak amplitude (mV)")
+    axes.set_ylabel("fundamental, differential peak (mV)")
     axes.set_title("Model: least amplitude over tuning")
     axes.legend(fontsize=8)
     save(figure, stem.with_name(stem.name.replace("frequency", "amplitude")))

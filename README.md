@@ -88,16 +88,18 @@ The crossings are run by `signoff/crossings.toml` in CI and recorded in `doc/run
 | vco_bankbit | `xschem/vco_bankbit.sch` | tp tn gate bias vss |
 | vco_core (drawn) | `spice/vco_core.spice`, layout `layout/vco_core.tcl` | tp tn cs vtune gate0 gate1 gate2 bias0 bias1 bias2 vss |
 | vco_tank, vco_filter, vco_feed | `spice/vco_tank.spice`, `spice/vco_filter.spice`, `spice/vco_feed.spice` | tp tn; vdd cs; vdd feed vss |
+| vco_supply (filter, feed and the pair well's junction) | `spice/vco_supply.spice` | vdd vss cs |
 | vco_buffer | `xschem/vco_buffer.sch` | tp tn lo_p lo_n vdd vss |
 | vco_limiter, tspc_div2 | `xschem/vco_limiter.sch`, `xschem/tspc_div2.sch` | in out vdd vss; clk q qb vdd vss |
 | vco_prescaler | `spice/vco_prescaler.spice` | in out vdd vss |
 | vco_oscillator | `spice/vco_oscillator.spice` | vdd vss tp tn cs vtune gate0 gate1 gate2 bias0 bias1 bias2 |
 | vco | `spice/vco.spice` | vdd vss vtune gate0 gate1 gate2 bias0 bias1 bias2 lo_p lo_n div16 |
 | mixer_load (test load) | `spice/mixer_load.spice` | lo_p lo_n vdd |
+| band_select | `rtl/band_select.sv`, flow `flow/` | clk_ref rst_n start chan_mhz[11:0] div16 gate[2:0] bias[2:0] hold_vtune busy done |
 
-A bank bit is on with its gate at vdd and its bias at ground, and off with its gate at ground and its bias at vdd. Code 7 (every bit on) is the lowest band. The band search that is still to be built must turn a bit off in two steps, bias to vdd first and the gate low about 100 ns later, and must wait a stated settling time after it holds the tuning line at 0.6 V before its first counting window, so that a tuning line arriving from 0.2 V or 1.0 V does not bias the first count.
+A bank bit is on with its gate at vdd and its bias at ground, and off with its gate at ground and its bias at vdd. Code 7 (every bit on) is the lowest band, and reset leaves it. band_select turns a bit off in two steps, bias to vdd first and the gate low 125 ns later, and on in the reverse order. It holds the tuning line at 0.6 V and waits 8 us before its first counting window, so **the tuning driver must settle vtune with a time constant of at most 1.5 us** once hold_vtune rises; a line arriving from 0.2 V or 1.0 V is then within 2 mV of 0.6 V at the first count. A search takes 59 us with three windows and 76 us with four. `doc/datasheet.md` gives the sequence, the ports and the model.
 
-The pair wells' junction to the substrate is not in the kit's MOS model and has no device in the drawn core's LVS, so `vco_oscillator` carries it as the kit diode `ddnwpsub` with the drawn well's size (88.8 x 28.12 um).
+The pair wells' junction to the substrate is not in the kit's MOS model and has no device in the drawn core's LVS, so `vco_supply` carries it as the kit diode `ddnwpsub` with the drawn well's size (88.8 x 28.12 um).
 
 ## Layout and extraction
 
@@ -105,15 +107,21 @@ The pair wells' junction to the substrate is not in the kit's MOS model and has 
 
 Magic writes each finger as an instance of its own, about 830 of them, which made every bench of the whole VCO about forty times slower. `make extracted` therefore merges identical parallel fingers into one instance with m= (`vigtank/reduce.py`, with its tests) and keeps every extracted capacitor. Both models configurations name that file as vco_core's `extracted` netlist, which the sign-off checks against the schematic and against Magic's own capacitance before it simulates it.
 
+## Model, logic and flow
+
+The model (`vigtank/model.py`) gives frequency, amplitude and phase noise at a corner from describing-function runs of the extracted core at that corner, made in the same command bench: the loaded core is driven across its tank by a sine of rising amplitude, once pure and once with the third harmonic that the first drive predicts. The `model` bench also runs the extracted core with its tank at both tuning ends and prints the worse frequency error. `pnoise` is a Leeson estimate from .noise runs at eight instants of the running cycle, averaged with equal weights, and says that it is an estimate. `landing` runs the RTL search in Icarus against the model's frequency table at its corner, for every channel of IEEE 802.15.4 and Bluetooth LE, from 0.2 V and from 1.0 V.
+
+The `logic` bench is a self-checking Icarus bench around a behavioural VCO that makes div16 edges from the model's table at tt (`tests/cases/vco_table_tt.txt`, made by `make tests/cases/vco_table_tt.txt`), with the tuning line settling at the driver's time constant; it also runs the reset test, in which an unknown output bit counts as a failure. `flow/run.sh` (`make flow`, and the `flow` bench) runs band_select through the kit's stock OpenROAD flow on sg13g2_stdcell, repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners, and times each corner on its own in OpenSTA from the routed database and its parasitics with a 5 % derate. The flow's `make lvs` does not compare anything as installed: the platform names no LVS deck, and the kit's deck, when named, stops with "No layout loaded". LVS of the logic is therefore not among the rows.
+
 ## Running it
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout's Python module (`$PYTHON_EXE`), and `signoff`, the sign-off tool that judges the project against the specification's locked limits. Only a run that ends in `SIGNOFF PASS` is signed off. Today's runs end in `SIGNOFF OPEN`, because of the rows in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout's Python module (`$PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD with the stock flow under `/opt/orfs/flow`, and `signoff`, the sign-off tool that judges the project against the specification's locked limits. Only a run that ends in `SIGNOFF PASS` is signed off. Today's runs end in `SIGNOFF OPEN`, because of the rows in `signoff/pending`.
 
 On a fresh machine, as root, from the project's folder:
 
 ```
 make setup signoff     # main job: netlists, layout and extraction, then signoff run on every configuration
-make setup test        # tests: the measurement code's unit tests
+make setup test        # tests: the unit tests of the measurement, model and logic code
 ```
 
 `make setup` installs the Debian packages that the project uses (Python with numpy, scipy, matplotlib and pytest). `bash .ci/run` does both and prints the open items. One bench at one corner runs with `signoff sim signoff/vigtank.toml band --corner tt --at code=7`.

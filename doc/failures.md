@@ -194,9 +194,9 @@ Figures are from the schematic unless said otherwise.
 
 ## Model high at the largest amplitudes
 
-- Symptom: at ff_cold, code 0 the model read 0.27 to 0.29 % above the transistor run, and its amplitude 3 % high, while ss_hot agreed within 0.04 %.
-- Cause: the running core carries a third harmonic of 6 % of the fundamental there, and a common-mode ripple of 70 to 100 mV at 2f0, which a pure sine drive leaves out. Letting the drive's common mode float on the tank (attempt 1) took the model to 0.49 % high, and driving each code near its own band (attempt 2) to 0.40 %.
-- Fix: no change. The pinned drive at one frequency stays inside the specification's 0.5 %, and `vigtank.model_bench.drive` states the limit.
+- Symptom: at the fast corners the model read 0.27 to 0.37 % above the transistor run, while ss_hot agreed within 0.04 % (`signoff sim signoff/vigtank.toml model --corner ff_cold,ff_hot --at code=0,...,7`).
+- Cause: the running core carries a third harmonic of 6 % of the fundamental at ff_cold, which a pure sine drive leaves out. With the harmonic taken from the transistor run and added to a drive of the same amplitude, the core's conductance balanced the tank's loss within 0.006 mS and the frequency came within 0.02 %. Letting the drive's common mode float on the tank (attempt 1) took the model to 0.49 % high, and driving each code near its own band (attempt 2) to 0.40 %, because neither touched the harmonic.
+- Fix: a second drive carries the third harmonic that the first drive's harmonic current gives across the tank and the core's own capacitance, and the balance is refitted over the cycles near the amplitude found. At ff_cold, code 0 the model now reads 0.13 % high, and within 0.06 % at ff_hot, tt and ss_hot.
 
 ## Drive range below the core's amplitude
 
