@@ -119,9 +119,10 @@ SHAPE_CODE = 4
 TABLE_GRID = [round(0.05 * step, 2) for step in range(25)]  # 0 to 1.2 V
 
 
-def tuning_shape(folder):
-    """Frequency against tuning of the middle band, relative to its value at the hold voltage."""
-    points = [(tuning, model.oscillation(drive(folder, SHAPE_CODE, tuning))[0]) for tuning in (0.2, HOLD_V, 1.0)]
+def tuning_shape(folder, held):
+    """Frequency against tuning of the middle band, relative to its value at the hold voltage (held)."""
+    points = [(0.2, model.oscillation(drive(folder, SHAPE_CODE, 0.2))[0]), (HOLD_V, held),
+              (1.0, model.oscillation(drive(folder, SHAPE_CODE, 1.0))[0])]
     coefficients = np.polyfit([tuning for tuning, _ in points], [frequency for _, frequency in points], 2)
     held = np.polyval(coefficients, HOLD_V)
     return lambda tuning: float(np.polyval(coefficients, min(max(tuning, 0.2), 1.0)) / held)
@@ -134,7 +135,7 @@ def frequency_table(folder):
     it stays flat outside 0.2 to 1.0 V, which the line never leaves.
     """
     held = {code: model.oscillation(drive(folder, code, HOLD_V))[0] for code in CODES}
-    shape = tuning_shape(folder)
+    shape = tuning_shape(folder, held[SHAPE_CODE])
     lines = ["# f(code, vtune) of the VCO model at this corner, written by python3 -m vigtank.model_bench",
              "# code vtune_v f_mhz"]
     for code in CODES:
