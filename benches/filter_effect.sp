@@ -19,7 +19,7 @@ vsense cs pair_cs dc 0
 xtank tp tn vco_tank
 xfilter feed cs vco_filter
 xfeed vdd feed 0 vco_feed
-xwell cs 0 ddnwpsub w=84u l=34u
+xwell cs 0 ddnwpsub w=88.8u l=28.12u
 
 * FILTER BYPASS
 * With bypassed=1, 1 mohm ties cs to the feed node, whose rppd and 20 pF
