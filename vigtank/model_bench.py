@@ -155,13 +155,23 @@ def landing(folder):
     for code in CODES:
         figure(f"f_hold_code{code}_mhz", held[code] / 1e6)
     searches = logic.search(table, CHANNELS_MHZ, START_V, folder)
-    if len(searches) != len(CHANNELS_MHZ) * len(START_V):
-        raise measure.MeasureError(f"{len(searches)} searches came back, {len(CHANNELS_MHZ) * len(START_V)} were run")
-    distances = {(run["channel"], run["start"]): abs(held[run["code"]] / 1e6 - run["channel"]) for run in searches}
-    (channel, _), worst = max(distances.items(), key=lambda item: item[1])
+    channel, worst = landing_error(held, searches, len(CHANNELS_MHZ) * len(START_V))
     figure("worst_channel_mhz", channel)
     figure("err_mhz", worst)
     figure("windows_max", max(run["windows"] for run in searches))
+
+
+def landing_error(held, searches, expected):
+    """Worst distance from f(code, 0.6 V) of the code that each search chose to its channel, in MHz."""
+    if len(searches) != expected:
+        raise measure.MeasureError(f"{len(searches)} searches came back, {expected} were run")
+    distances = {}
+    for run in searches:
+        if run["code"] not in held:
+            raise measure.MeasureError(f"a search chose code {run['code']}, which the model has no frequency for")
+        distances[run["channel"], run["start"]] = abs(held[run["code"]] / 1e6 - run["channel"])
+    (channel, _), worst = max(distances.items(), key=lambda item: item[1])
+    return channel, worst
 
 
 # CURVES FOR THE DATASHEET

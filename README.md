@@ -1,6 +1,6 @@
 # vigtank
 
-vigtank is a 2.4 GHz ISM-band LC VCO hard macro for a low-power radio transceiver on IHP SG13G2, for 1.14 to 1.26 V and -40 to 85 C. Its core is a tail-less cross-coupled sg13_hv PMOS pair whose sources and wells sit on a second-harmonic filter node, tuned by inversion-mode sg13_hv PMOS varactors and a 3-bit cap_cmim band bank. An open-drain cascoded buffer drives the mixer, and a TSPC divide-by-16 prescaler gives the band search its count. The core (pair, varactors, bank, fixed MIM and tuning bypass) is drawn in one Magic script; both inductors are lumped models outside it.
+vigtank is a 2.4 GHz ISM-band LC VCO hard macro for a low-power radio transceiver on IHP SG13G2, for 1.14 to 1.26 V and -40 to 85 C. Its core is a tail-less cross-coupled sg13_hv PMOS pair whose sources and wells sit on a second-harmonic filter node, tuned by inversion-mode sg13_hv PMOS varactors and a 3-bit cap_cmim band bank. An open-drain cascoded buffer drives the mixer, and a TSPC divide-by-16 prescaler gives the band search its count. The core (pair, varactors, bank, fixed MIM and tuning bypass) is drawn in one Magic script; both inductors are lumped models outside it. band_select, in SystemVerilog on sg13g2_stdcell, finds the band for a channel by counting div16 against a 32 MHz reference, and a Python model of frequency, amplitude and phase noise, built from block simulations of the extracted core at each corner, carries the landing and phase-noise rows. The datasheet is `doc/datasheet.md`.
 
 ```
                  vdd
@@ -17,7 +17,10 @@ vigtank is a 2.4 GHz ISM-band LC VCO hard macro for a low-power radio transceive
             |                    |
           [vco_buffer: AC-coupled sg13_lv pair under sg13_lv cascodes] -> lo_p, lo_n -> mixer
                   | lo_p
-          [vco_prescaler: limiter + 4 x tspc_div2] -> div16 (about 136 to 170 MHz)
+          [vco_prescaler: limiter + 4 x tspc_div2] -> div16 (about 140 to 170 MHz)
+                  | div16
+          [band_select: counting search over 3 bits, sg13g2_stdcell] <- clk_ref 32 MHz, start, chan_mhz
+                  -> gate0..2, bias0..2, hold_vtune (tuning held at 0.6 V), busy, done
 ```
 
 ![Drawn core](doc/layout_vco_core.png)
@@ -26,7 +29,7 @@ The drawn core is 24,631 um2 (`signoff run signoff/vco_core.toml`, the sign-off'
 
 ## Results
 
-Figures are from `bash .ci/run` on a clean clone of commit b8b0780 on 2026-12-25, reproduced exactly by a second clean-clone run of b190252 the same day (31 minutes), at the five corners of the specification's limits. Every row is simulated on the extracted core (Magic's extraction of `layout/vco_core.tcl`, fingers merged), with the buffer, prescaler, tank and filter from their schematics and models; the sign-off's table calls such runs "on the schematic" because the buffer and prescaler have no layout. The worst corner is given.
+Figures are from `bash .ci/run` on a clean clone of commit 64bf022 on 2026-12-25 with an empty HOME (73 minutes on 8 cores), at the five corners of the specification's limits. Every transistor row is simulated on the extracted core (Magic's extraction of `layout/vco_core.tcl`, fingers merged), with the buffer, prescaler, tank and filter from their schematics and models; the sign-off's table calls such runs "on the schematic" because the buffer and prescaler have no layout. Model rows come from the model built in the same run on describing-function runs of the extracted core at that corner. The worst corner is given.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -50,9 +53,16 @@ Figures are from `bash .ci/run` on a clean clone of commit b8b0780 on 2026-12-25
 | Junction budget (project row) | <= 0.28 V | 0.196 V | ff_cold | met |
 | Filter resonance at cs, running core (project row) | 4.6 to 5.2 GHz | 2.73 to 8.48 GHz | every corner | missed, three attempts |
 | Crossing rows (`signoff/crossings.toml`) | as the rows above | cover_low 2430.8, cover_high 2477.7, edges 2479.9 and 2448.3, step 38.9 MHz | cap_cmim crossings | missed, three attempts |
-| Phase noise, model, landing, logic, flow | | | | not built |
+| Phase noise at 3 MHz, worst code and tuning (model estimate) | <= -122 dBc/Hz (stretch -126) | -136.7 dBc/Hz | ss_hot, code 7 | met, stretch met |
+| Model against the extracted transistors at the tuning ends (model_agrees) | <= 0.5 % | 0.195 % | ff_hot, code 7 | met |
+| Landing after the search, every channel, from 0.2 V and 1.0 V (model with logic) | <= 20 MHz | 18.0 MHz | ss_cold | met |
+| Logic bench failures (Icarus, behavioural VCO from the model at tt) | 0 | 0 | | met |
+| Unknown outputs after reset (Icarus) | 0 | 0 | | met |
+| Flow of band_select: routing DRC, antennas | 0, 0 | 0, 0 | | met |
+| Flow of band_select: setup and hold slack, slow and fast with 5 % derate | >= 0 ns | 3.385 ns, 0.099 ns | slow (setup), fast (hold) | met |
+| Planted faults: prescaler stack capacitor, pair gate in the layout, swapped bank bits, reversed nearer-of-pair | caught | caught by prescaler_junctions (0.377 V), LVS, landing (25.7 to 34.8 MHz at every corner), logic_bench (115 failures) | | met |
 
-Every unmet row and every part not built yet stands in `signoff/pending`, with its figure and reason. Design failures met on the way, with their causes, fixes and attempt counts, are in `doc/failures.md`. The design-review findings and what covers each are in `doc/design_review.rst`.
+Every unmet row stands in `signoff/pending`, with its figure and reason. Design failures met on the way, with their causes, fixes and attempt counts, are in `doc/failures.md`. The design-review findings and what covers each are in `doc/design_review.rst`.
 
 ## Budgets
 
@@ -130,20 +140,25 @@ Design records that are too long or too special for CI are make targets whose ou
 
 ## Bench times
 
-Wall time of one run on one thread while eight ran side by side, from the `bash .ci/run` above on 8 cores. The whole run took 31.5 minutes: about 5 for the crossings, 6 for `signoff/vco_core.toml` and 21 for `signoff/vigtank.toml`.
+Wall time of one run on one thread while eight ran side by side, from the `bash .ci/run` above on 8 cores. The whole run took 73 minutes: about 5 for the crossings, 8 for `signoff/vco_core.toml`, 44 for the rows of `signoff/vigtank.toml` and 17 for its planted faults. That is over the architecture's aim of 30 minutes, and the landing bench is over its aim of 4 minutes a run. The model's describing-function runs (two drives of 57 ns at a 2 ps step for each point, 18 points at each corner for landing) take most of that, and the fault on the bank reruns landing at every corner after a new extraction.
 
 | Configuration | Bench | Runs | Mean | Longest |
 |---|---|---|---|---|
-| vigtank | band (three transients) | 40 | 126 s | 169 s |
-| vigtank | plan (two transients) | 40 | 66 s | 86 s |
-| vigtank | filter (one transient, eight AC runs) | 10 | 17 s | 23 s |
-| vigtank | startup | 10 | 56 s | 75 s |
-| vigtank | ratings | 4 | 146 s | 163 s |
-| vigtank | imbalance | 20 | 32 s | 39 s |
-| crossings | band | 6 | 117 s | 154 s |
-| crossings | plan | 15 | 74 s | 95 s |
-| crossings | prescaler | 3 | 6 s | 6 s |
-| vco_core | core (Magic's netlist, fingers unmerged) | 3 | 278 s | 358 s |
+| vigtank | band (three transients) | 40 | 155 s | 195 s |
+| vigtank | plan (two transients) | 40 | 80 s | 105 s |
+| vigtank | model (four drives, two transients) | 40 | 127 s | 159 s |
+| vigtank | pnoise (two transients, 16 .noise runs, two AC runs) | 40 | 30 s | 40 s |
+| vigtank | landing (18 drives, 96 searches in Icarus) | 5 | 500 s | 511 s |
+| vigtank | filter (one transient, eight AC runs) | 10 | 23 s | 36 s |
+| vigtank | startup | 10 | 60 s | 80 s |
+| vigtank | ratings | 4 | 186 s | 206 s |
+| vigtank | imbalance | 20 | 39 s | 46 s |
+| vigtank | logic (Icarus: 120 searches and the reset test) | 1 | 16 s | 16 s |
+| vigtank | flow (stock OpenROAD flow, two OpenSTA corners) | 1 | 170 s | 170 s |
+| crossings | band | 6 | 127 s | 161 s |
+| crossings | plan | 15 | 75 s | 92 s |
+| crossings | prescaler | 3 | 7 s | 8 s |
+| vco_core | core (Magic's netlist, fingers unmerged) | 3 | 358 s | 461 s |
 
 ## Kit rules
 

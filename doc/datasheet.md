@@ -33,7 +33,7 @@ The drawn core (`vco_core`: pair, varactors, bank, fixed MIM and tuning bypass) 
 | gate[2:0] | digital in | 0 or vdd | bank switch gates, from band_select |
 | bias[2:0] | digital in | 0 or vdd | bank switch-node bias through rhigh, from band_select |
 | lo_p, lo_n | analog out | >= 0.4 V peak a node | open-drain outputs to the mixer (150 fF and 500 ohm to vdd a side) |
-| div16 | digital out | 0 to vdd | tank frequency over 16 (136 to 170 MHz), to band_select |
+| div16 | digital out | 0 to vdd | tank frequency over 16 (about 140 to 170 MHz), to band_select |
 | clk_ref | digital in | 32 MHz | band_select's reference clock |
 | rst_n | digital in | low active | asynchronous reset; leaves code 7 |
 | start | digital in | rising edge | starts a band search |
@@ -54,13 +54,35 @@ band_select finds the band for a channel with tuning held at 0.6 V:
 
 A search takes 59 us with three windows and 76 us with four. A bit turns off in two steps: bias goes to vdd with the gate still high, and the gate falls 4 cycles (125 ns, three rhigh time constants) later. A bit turns on gate first, with the bias falling 125 ns later. The switch nodes therefore never float at ground with the switch open, where the tank would pump them past their junctions.
 
-div16 runs at up to about 170 MHz and is counted in its own clock domain. The window enable enters that domain through two flops, and clk_ref reads the count 8 cycles after the window closes, when it has stopped.
+div16 runs at up to about 170 MHz and is counted in its own clock domain. The window enable enters that domain through two flops, and clk_ref reads the count 8 cycles after the window closes, when it has stopped. Each window that opens in the div16 domain flips a flag that returns through two flops, so a window in which div16 never ran reads as a count of 0. A core that fails to start therefore ends the search at code 0, the band with the least tank capacitance.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone (see the README for the commit), at the five corners of the specification's limits: tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C), ff_cold and ff_hot (1.26 V, -40 and 85 C). "Extracted" means the extracted core with the buffer and prescaler schematics, the lumped tank and the filter model.
+Figures from `bash .ci/run` on a clean clone of commit 64bf022, at the five corners of the specification's limits: tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C), ff_cold and ff_hot (1.26 V, -40 and 85 C). "Extracted" means the extracted core with the buffer and prescaler schematics, the lumped tank and the filter model.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| Lowest band at 1.0 V (code 7) | <= 2400 MHz | 2356.9 MHz | ss_cold | extracted |
+| Highest band at 0.2 V (code 0) | >= 2483.5 MHz | 2497.9 MHz | ff_hot | extracted |
+| Band overlap | >= 10 MHz | 32.4 MHz | ff_cold, code 6 | extracted |
+| KVCO, every band | 60 to 150 MHz/V | 71.3 to 102.8 MHz/V | ff_cold, ss_hot | extracted |
+| Differential peak amplitude | >= 600 mV | 1055 mV | ss_hot, code 7 | extracted |
+| Division by 16, whole VCO | 15.9 to 16.1 | 15.992 to 16.004 | every corner | extracted |
+| Power of core, buffer and prescaler | <= 16 mW | 15.17 mW | tt, code 7 | extracted |
+| Start-up to 90 %, 10 ns ramp, 1 mV seed | <= 50 ns | 47.9 ns | ss_hot, code 7 | extracted |
+| sg13_hv and sg13_lv device voltages | <= 3.3 V, <= 1.65 V | 1.93 V, 1.43 V | ff_cold | extracted |
+| Junction forward voltage | <= 0.3 V | 0.196 V | ff_cold | extracted |
+| Amplitude imbalance, 20 mismatch samples | <= 2 % | 0.079 % | tt | extracted |
+| Phase noise at 3 MHz | <= -122 dBc/Hz (stretch -126) | -136.7 dBc/Hz | ss_hot, code 7 | model estimate |
+| Model against the transistors at the tuning ends | <= 0.5 % | 0.195 % | ff_hot, code 7 | model and extracted |
+| Landing within a channel after the search | <= 20 MHz | 18.0 MHz | ss_cold | model with logic |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | logic (Icarus) |
+| band_select routing DRC and antenna violations | 0, 0 | 0, 0 | | routed layout |
+| band_select setup and hold slack, 5 % derate | >= 0 | 3.385 ns, 0.099 ns | slow, fast | routed layout |
+| Core alone with its tank, DRC and LVS clean | >= 600 mV | 1074 mV | ss_hot, code 7 | extracted |
+| 2f0 filter resonance at cs (project row) | 4.6 to 5.2 GHz | none between 3.46 and 7.82 GHz | every corner | extracted, unmet |
+
+The crossings of the specification's ranges that the locked corners leave out (slow transistors with low cap_cmim, fast with high) miss the coverage rows by up to 31 MHz and the edge bands at 0.6 V by up to 60 MHz; they are run in `signoff/crossings.toml` and listed in `signoff/pending` with their figures.
 
 ## Model
 
@@ -89,7 +111,7 @@ The slowest start is in code 7 at ss_hot, from a 1 mV differential seed at the s
 
 ![Phase-noise estimate with and without the filter](pnoise_filter.png)
 
-The record `doc/runs/pnoise_filter.txt` (`make doc/runs/pnoise_filter.txt`, model estimate at tt, extracted core) compares the estimate with the filter and with cs tied to the bypassed feed node. The filter buys about 3 dB in code 0 and 2 dB in code 7 at 3 MHz. Without it, the pair's share of the noise rises from about 37 % to 76 to 83 %.
+The record `doc/runs/pnoise_filter.txt` (`make doc/runs/pnoise_filter.txt`, model estimate at tt, extracted core) compares the estimate with the filter and with cs tied to the bypassed feed node. The filter buys about 3 dB in code 0 and 2 dB in code 7 at 3 MHz. Without it, the pair's share of the noise rises from about 37 % (code 7) to 76 to 83 %.
 
 The running core does not show the filter's sharp resonance at 2f0. The conducting pair device ties cs to the tank through about 0.1 S, so the cycle-averaged susceptance at cs stays near zero from 3 to 5 GHz whatever Lf is. The filter row is listed as unmet (`doc/failures.md`).
 
@@ -103,9 +125,9 @@ The running core does not show the filter's sharp resonance at 2f0. The conducti
 | 2f0 filter resonating with the cs capacitance | Lf 1.2 nH, Q 8, lumped | In the running core no Lf resonates at 2f0 (above). 1.2 nH still cuts the pair's 2f0 current to a third or less. |
 | On-chip tank inductor | Lumped 2 nH, Q 10 tank outside the core | The specification's tank model. |
 | No output stage | Cascoded open-drain buffer into the mixer model, TSPC /16 prescaler | The mixer needs 0.4 V a side, and the search counts div16. |
-| -138.5 dBc/Hz at 3 MHz, 7 mW | NOISE_FIGURE at 3 MHz (model estimate), POWER_FIGURE | A lower supply gives less swing for the same tank loss. |
+| -138.5 dBc/Hz at 3 MHz, 7 mW | -136.7 dBc/Hz at 3 MHz at the worst corner (model estimate), 15.2 mW with buffer and prescaler at tt | The lumped tank has a Q of 10, and the supply of 1.2 V allows less swing for the same tank loss; the buffer and prescaler add about 3.7 mW. |
 
 ## Limits of this datasheet
 
-- The buffer, prescaler and logic are not drawn. LVS of the logic is not run, because the stock flow's `make lvs` does not compare anything as installed.
+- The buffer and prescaler are not drawn, so their figures come from their schematics. band_select is routed by the stock flow, but its LVS is not run, because the flow's `make lvs` does not compare anything as installed.
 - Rows still unmet, with their best figures and the three attempts behind each, are listed in `signoff/pending` and `doc/failures.md`.
