@@ -7,7 +7,7 @@ import numpy as np
 
 from . import logic, measure, model, spice, waveform
 
-DRIVE_HZ = 2.44e9  # the middle of the bands, for every code; see drive()
+DRIVE_HZ = 2.44e9  # the middle of the bands; a drive 3 % off a band moved the model by 0.05 % at tt
 DRIVE_FIRST, DRIVE_LAST, DRIVE_RISE = 0.4, 2.3, 57e-9
 REFERENCE_STOP, REFERENCE_FROM = 25e-9, 10e-9  # from its operating point the core settles within 5 ns
 TUNING_ENDS = (0.2, 1.0)
