@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from . import logic, measure, model, spice, waveform
+from .post import figure, setting
 
 DRIVE_HZ = 2.44e9  # the middle of the bands; a drive 3 % off a band moved the model by 0.05 % at tt
 DRIVE_FIRST, DRIVE_LAST, DRIVE_RISE = 0.4, 2.3, 57e-9
@@ -14,17 +15,11 @@ TUNING_ENDS = (0.2, 1.0)
 STEP = "2p"  # at 5 ps the drive run reads the capacitance 0.4 % low
 
 
-def setting(name):
-    value = os.environ.get(f"SIGNOFF_{name.upper()}")
-    if value is None:
-        raise measure.MeasureError(f"SIGNOFF_{name.upper()} is not set")
+def corner_name():
+    value = os.environ.get("SIGNOFF_CORNER")
+    if not value:
+        raise measure.MeasureError("SIGNOFF_CORNER is not set")
     return value
-
-
-def figure(name, value):
-    if not np.isfinite(value):
-        raise measure.MeasureError(f"{name} is not a finite number")
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 # BLOCK SIMULATIONS
@@ -98,7 +93,7 @@ def error_pct(modelled, simulated):
 
 # BENCHES
 def agreement(folder):
-    code = int(float(setting("code")))
+    code = int(setting("code"))
     errors = []
     for tuning in TUNING_ENDS:
         tag = f"{tuning:g}".replace(".", "p")
@@ -180,7 +175,7 @@ CURVE_TUNING = (0.2, 0.4, 0.6, 0.8, 1.0)
 
 def curves(folder):
     """f and amplitude against tuning for every code, into curves.txt; a record, too long for CI."""
-    lines = ["# code vtune_v f_mhz amp_mv, VCO model at " + setting("corner")]
+    lines = ["# code vtune_v f_mhz amp_mv, VCO model at " + corner_name()]
     for code in CODES:
         for tuning in CURVE_TUNING:
             frequency, amplitude = model.oscillation(drive(folder, code, tuning))

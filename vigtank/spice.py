@@ -101,11 +101,3 @@ def run(folder, name, text, timeout=900):
     if found:
         raise SpiceError(f"ngspice reported '{found.group(0).strip()}' on {deck_path}")
     return log
-
-
-def measured(log, name):
-    """A value that the deck printed as 'name = number'."""
-    matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
-    if not matches:
-        raise SpiceError(f"the run printed no {name}")
-    return float(matches[-1])
