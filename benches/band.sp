@@ -5,7 +5,9 @@ vigtank band: both tuning ends of one band code and the next band's top
 * Only settled figures are read here, so the supply rises in 2 ns and the
 * tank starts from 0.6 V differential. The startup bench covers the ramp.
 .ic v(xvco.tp)=0.3 v(xvco.tn)=-0.3
-.option method=gear reltol=1e-4 vntol=1n
+* Trapezoidal: at a 5 ps step gear read the running core 0.11 to 0.16 % slow
+* and trapezoidal 0.03 to 0.05 % (doc/runs/integration.txt).
+.option method=trap reltol=1e-4 vntol=1n
 
 .control
 set wr_singlescale

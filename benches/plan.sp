@@ -6,7 +6,9 @@ vigtank plan: this band and the next at tuning 0.6 V, where the band search hold
 * the tank starts from 0.6 V differential, which shortens the run.
 
 .ic v(xvco.tp)=0.3 v(xvco.tn)=-0.3
-.option method=gear reltol=1e-4 vntol=1n
+* Trapezoidal: at a 5 ps step gear read the running core 0.11 to 0.16 % slow
+* and trapezoidal 0.03 to 0.05 % (doc/runs/integration.txt).
+.option method=trap reltol=1e-4 vntol=1n
 
 .control
 set wr_singlescale

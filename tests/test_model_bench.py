@@ -35,3 +35,20 @@ def test_channels_are_every_channel_of_both_standards_once():
     assert channels[0] == 2402 and channels[-1] == 2480
     assert 2405 in channels and 2475 in channels and 2404 in channels
     assert len(channels) == len(set(channels)) == 48
+
+
+def running_amplitudes():
+    """Differential peak amplitudes in the committed model curves, in volts."""
+    path = model_bench.spice.ROOT / "doc" / "runs" / "model_curves.txt"
+    rows = [line.split() for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    assert rows and all(len(row) == 5 for row in rows)
+    return [float(row[4]) / 1e3 for row in rows]
+
+
+def test_drive_spans_every_running_amplitude_with_the_fit_around_it():
+    setup = model_bench.DRIVE
+    rate = (setup.last - setup.first) / setup.rise
+    first_fitted = setup.first + rate * model_bench.SKIP_CYCLES / model_bench.DRIVE_HZ
+    amplitudes = running_amplitudes()
+    assert first_fitted < min(amplitudes) - 0.25
+    assert setup.last > max(amplitudes) + 0.25

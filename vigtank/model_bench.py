@@ -2,6 +2,7 @@
 
 import os
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
@@ -9,10 +10,25 @@ from . import logic, measure, model, spice, waveform
 from .post import figure, setting
 
 DRIVE_HZ = 2.44e9  # the middle of the bands; a drive 3 % off a band moved the model by 0.05 % at tt
-DRIVE_FIRST, DRIVE_LAST, DRIVE_RISE = 0.4, 2.3, 57e-9
 REFERENCE_STOP, REFERENCE_FROM = 25e-9, 10e-9  # from its operating point the core settles within 5 ns
 TUNING_ENDS = (0.2, 1.0)
-STEP = "2p"  # at 5 ps the drive run reads the capacitance 0.4 % low
+
+
+class Integration(NamedTuple):
+    """How a drive or reference run is integrated, and the drive's amplitude ramp (V, V, s)."""
+    method: str
+    step: str
+    first: float = 0.7
+    last: float = 2.3
+    rise: float = 40e-9
+
+
+# Trapezoidal integration: the reference at 2 ps reads within 0.006 % of a converged step, and the drive at
+# 5 ps within 0.005 % of one at 2 ps; gear at 2 ps read the reference 0.03 % low (doc/runs/integration.txt).
+# The running amplitudes lie between 1.09 and 2.02 V at every corner (doc/runs/model_curves.txt), and the
+# model fits 0.25 V either side of them.
+DRIVE = Integration("trap", "5p")
+REFERENCE = Integration("trap", "2p")
 
 
 def corner_name():
@@ -26,54 +42,54 @@ def corner_name():
 SKIP_CYCLES = 4  # the tank's inductor current starts with an offset that decays in 0.65 ns
 
 
-def drive_run(folder, code, tuning, third=None):
+def drive_run(folder, code, tuning, third=None, setup=DRIVE):
     """One drive of the loaded core: amplitude, conductance, capacitance and third-harmonic current per cycle."""
     name = f"drive_code{code}_vt{tuning:g}_{'second' if third else 'first'}"
     control = f"""
-option method=gear reltol=1e-4
+option method={setup.method} reltol=1e-4
 save i(vsense_p) i(vsense_n)
-tran {STEP} {DRIVE_RISE} 0 {STEP}
+tran {setup.step} {setup.rise} 0 {setup.step}
 wrdata {name}.txt i(vsense_p) i(vsense_n)
 """
-    params = {"code": code, "vt": tuning, "drive_hz": DRIVE_HZ, "amp_first": DRIVE_FIRST,
-              "amp_last": DRIVE_LAST, "amp_rise": DRIVE_RISE}
+    params = {"code": code, "vt": tuning, "drive_hz": DRIVE_HZ, "amp_first": setup.first,
+              "amp_last": setup.last, "amp_rise": setup.rise}
     if third:
         params.update(third)
     spice.run(folder, name, spice.deck("model_drive.sp", params, control))
     table = waveform.read_table(folder / f"{name}.txt")
     current = (table["i(vsense_p)"] - table["i(vsense_n)"]) / 2
-    rate = (DRIVE_LAST - DRIVE_FIRST) / DRIVE_RISE
-    cycles = measure.cycle_admittance_table(table["time"], current, lambda time: DRIVE_FIRST + rate * time,
+    rate = (setup.last - setup.first) / setup.rise
+    cycles = measure.cycle_admittance_table(table["time"], current, lambda time: setup.first + rate * time,
                                             DRIVE_HZ, skip=SKIP_CYCLES)
     harmonic = measure.cycle_harmonic_table(table["time"], current, DRIVE_HZ, 3, skip=SKIP_CYCLES)
     return cycles, harmonic
 
 
-def drive(folder, code, tuning):
+def drive(folder, code, tuning, setup=DRIVE):
     """The loaded core's describing function, from two drives.
 
     The first drive is a pure sine. Its third-harmonic current, flowing into the tank and the core's own
     capacitance, gives the third harmonic that the running core carries at each amplitude (6 % of the
     fundamental at ff_cold). The second drive carries that harmonic too, and its fundamental gives the core.
     """
-    (amplitudes, _, capacitances), currents = drive_run(folder, code, tuning)
+    (amplitudes, _, capacitances), currents = drive_run(folder, code, tuning, setup=setup)
     voltages = [model.third_harmonic_voltage(current, capacitance, DRIVE_HZ)
                 for current, capacitance in zip(currents, capacitances)]
     real = np.polyfit(amplitudes, np.real(voltages), 2)[::-1]
     imaginary = np.polyfit(amplitudes, np.imag(voltages), 2)[::-1]
     third = {f"third_re{power}": float(real[power]) for power in range(3)}
     third.update({f"third_im{power}": float(imaginary[power]) for power in range(3)})
-    cycles, _ = drive_run(folder, code, tuning, third)
+    cycles, _ = drive_run(folder, code, tuning, third, setup)
     return model.CoreAdmittance(*cycles)
 
 
-def reference(folder, code, tuning):
+def reference(folder, code, tuning, setup=REFERENCE):
     """The loaded core with its tank, running: the transistors that the model must match."""
     name = f"reference_code{code}_vt{tuning:g}"
     control = f"""
-option method=gear reltol=1e-4
+option method={setup.method} reltol=1e-4
 save v(tp) v(tn)
-tran {STEP} {REFERENCE_STOP} 0 {STEP}
+tran {setup.step} {REFERENCE_STOP} 0 {setup.step}
 wrdata {name}.txt v(tp) v(tn)
 """
     spice.run(folder, name, spice.deck("model_reference.sp", {"code": code, "vt": tuning}, control))
@@ -184,7 +200,29 @@ def curves(folder):
     figure("points", len(lines) - 1)
 
 
-BENCHES = {"model": agreement, "landing": landing, "curves": curves}
+# INTEGRATION STUDY, a record made by make doc/runs/integration.txt
+STUDY_REFERENCES = [Integration(method, step) for method, step in
+                    (("gear", "5p"), ("gear", "2p"), ("gear", "0.5p"), ("trap", "5p"), ("trap", "2p"), ("trap", "1p"))]
+STUDY_DRIVES = [Integration("gear", "2p", 0.4, 2.3, 57e-9), Integration("trap", "5p", 0.4, 2.3, 57e-9),
+                DRIVE, Integration("trap", "2p")]
+
+
+def integration(folder):
+    """Frequency at tuning 0.6 V from the reference and the model under each integration, into integration.txt."""
+    code = int(setting("code"))
+    lines = [f"# run method step amp_first_v amp_last_v rise_ns f_mhz, code {code} at 0.6 V, {corner_name()}"]
+    for setup in STUDY_REFERENCES:
+        frequency, _ = reference(folder, code, HOLD_V, setup)
+        lines.append(f"reference {setup.method} {setup.step} - - - {frequency / 1e6:.3f}")
+    for setup in STUDY_DRIVES:
+        frequency, _ = model.oscillation(drive(folder, code, HOLD_V, setup))
+        lines.append(f"model {setup.method} {setup.step} {setup.first:g} {setup.last:g} {setup.rise * 1e9:g} "
+                     f"{frequency / 1e6:.3f}")
+    (folder / "integration.txt").write_text("\n".join(lines) + "\n")
+    figure("runs", len(lines) - 1)
+
+
+BENCHES = {"model": agreement, "landing": landing, "curves": curves, "integration": integration}
 
 
 def main(argv):

@@ -136,7 +136,7 @@ make setup test        # tests: the unit tests of the measurement, model and log
 
 `make setup` installs the Debian packages that the project uses (Python with numpy, scipy, matplotlib and pytest). `bash .ci/run` does both and prints the open items. One bench at one corner runs with `signoff sim signoff/vigtank.toml band --corner tt --at code=7`.
 
-Design records that are too long or too special for CI are make targets whose output is committed, and `make records` remakes them all: `doc/runs/loopgain.txt` (the pair's small-signal loop gain, a schematic reference), `doc/runs/startup_tolerance.txt` (t90 with tighter tolerances), `doc/runs/budget.txt` (the power of each block on its own supply at tt), `doc/runs/filter_effect.txt` (the core with and without the 2f0 filter), `doc/runs/filter_sizing.txt` (the running node at cs with other filter inductors), `doc/runs/crossings.txt` (each block's shortest bench at the locked corners and the crossings), `doc/runs/pnoise_filter.txt` (the phase-noise estimate with and without the filter) and `doc/runs/model_curves.txt` (the model's frequency and amplitude over tuning for every code and corner). `make plots` draws the datasheet's curves from those records, `make doc/layout_vco_core.png` remakes the picture above, and `make tests/cases/vco_table_tt.txt` remakes the logic bench's frequency table from the model at tt.
+Design records that are too long or too special for CI are make targets whose output is committed, and `make records` remakes them all: `doc/runs/loopgain.txt` (the pair's small-signal loop gain, a schematic reference), `doc/runs/startup_tolerance.txt` (t90 with tighter tolerances), `doc/runs/budget.txt` (the power of each block on its own supply at tt), `doc/runs/filter_effect.txt` (the core with and without the 2f0 filter), `doc/runs/filter_sizing.txt` (the running node at cs with other filter inductors), `doc/runs/crossings.txt` (each block's shortest bench at the locked corners and the crossings), `doc/runs/pnoise_filter.txt` (the phase-noise estimate with and without the filter) `doc/runs/model_curves.txt` (the model's frequency and amplitude over tuning for every code and corner) and `doc/runs/integration.txt` (the free-running reference and the model under gear and trapezoidal integration at several steps, code 7 at 0.6 V). `make plots` draws the datasheet's curves from those records, `make doc/layout_vco_core.png` remakes the picture above, and `make tests/cases/vco_table_tt.txt` remakes the logic bench's frequency table from the model at tt.
 
 ## Bench times
 

@@ -88,7 +88,7 @@ The crossings of the specification's ranges that the locked corners leave out (s
 
 The model (`vigtank/model.py`) gives frequency, amplitude and phase noise at a corner from block simulations of the extracted core at that corner, made in the same run.
 
-- **Describing function.** The loaded core (pair, varactors, bank, buffer, feed, filter and the well's junction) is driven across its tank by a floating sine of 2.44 GHz whose amplitude rises from 0.4 to 2.3 V over 57 ns. The fundamental of the current over each cycle gives the core's large-signal conductance G(A) and capacitance C(A), the pair's and varactors' capacitance at that amplitude included. A second drive adds the third harmonic that the first drive's harmonic current sets up across the tank and the core's capacitance (6 % of the fundamental at ff_cold), because without it the model read up to 0.37 % high at the fast corners.
+- **Describing function.** The loaded core (pair, varactors, bank, buffer, feed, filter and the well's junction) is driven across its tank by a floating sine of 2.44 GHz whose amplitude rises from 0.7 to 2.3 V over 40 ns, integrated by the trapezoidal rule at 5 ps (the transistor reference at 2 ps; `doc/runs/integration.txt` compares the methods and steps). The fundamental of the current over each cycle gives the core's large-signal conductance G(A) and capacitance C(A), the pair's and varactors' capacitance at that amplitude included. A second drive adds the third harmonic that the first drive's harmonic current sets up across the tank and the core's capacitance (6 % of the fundamental at ff_cold), because without it the model read up to 0.37 % high at the fast corners.
 - **Amplitude.** The steady amplitude is where G(A) cancels the tank's loss.
 - **Frequency.** f = 1/(2 pi sqrt(Lp C(A))), with Lp the tank's parallel-equivalent inductance at f, iterated to a fixed point.
 - **Phase noise.** Leeson's estimate, L = 2 F k T / Ps (f0/(2 QL df))^2 with Ps = A^2/(2 Rp). The noise factor comes from .noise runs at eight instants of the running cycle with the tank nodes held at their running values, averaged with equal weights. That is the time average of the cyclostationary noise, without weighting by the impulse sensitivity, so it is an estimate. QL and Rp come from an AC run with the pair held off.

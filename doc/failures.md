@@ -221,3 +221,20 @@ Figures are from the schematic unless said otherwise.
 - Symptom: synthesis mapped for 31.25 ns, the clock tree broke the fanout limit at the clk_ref root, and the final report held one setup figure over both corners and no hold.
 - Cause: the platform takes the first period in the SDC for ABC, a buffer distance of 100 um let the root drive 16 buffers, and the stock report times the corners in one session.
 - Fix: `ABC_CLOCK_PERIOD_IN_PS = 6000`, `CTS_BUF_DISTANCE = 50`, and `flow/run.sh` times each corner in its own OpenSTA session from the routed database and its parasitics.
+
+## CI over the architecture's 30 minutes, attempt 1: the model's integration
+
+- Symptom: `bash .ci/run` took 73 minutes on 8 cores (clean clone of 64bf022). The model bench took 127 s a run at 40 points and landing 500 s at each corner, and the bank fault runs landing again at every corner.
+- Cause: the drives and the transistor reference were integrated by gear at a 2 ps step, which a 2.4 GHz cycle needs under gear; the drive at 5 ps under gear had read the frequency low (the entry on the 5 ps step above).
+- Fix: trapezoidal integration, the drive at 5 ps and the reference at 2 ps. In `doc/runs/integration.txt` (tt, ss_hot and ff_hot, code 7 at 0.6 V) the reference at 2 ps reads within 0.006 % of a converged step, where gear at 2 ps read 0.03 % low, and the drive at 5 ps within 0.005 % of a drive at 2 ps. The model bench at ff_hot, code 7 took 67 s in place of 114 s (`signoff sim`, seven runs side by side), and model_agrees read 0.189 % in place of 0.195 %.
+
+## CI over the architecture's 30 minutes, attempt 2: band and plan
+
+- Symptom: band (155 s a run) and plan (80 s) are 80 runs, near half of the rows' CPU time.
+- Tried: the band transient at 60 ns in place of 75 ns. The window from 40 ns then holds 2 whole div16 periods, against the 4 that the division ratio is read over, and the bench stopped at ff_cold, ss_hot and ss_cold. Not kept.
+- Fix: trapezoidal integration at the same 5 ps. Band took 145 s in place of 190 s at ff_cold, code 0 and 97 s in place of 115 s at ss_cold, code 7, and plan 48 s in place of 57 s at ss_hot, code 4. The frequencies read 1.7 to 2.8 MHz higher, nearer the converged step: gear at 5 ps reads the free-running reference 0.11 to 0.16 % low, trapezoidal 0.03 to 0.05 % (`doc/runs/integration.txt`).
+
+## CI over the architecture's 30 minutes, attempt 3: the drive's range
+
+- Symptom: after attempt 1 a drive still took about 10 s, 4 of them in each model run and 20 in each landing run.
+- Fix: the drive rises from 0.7 V in place of 0.4 V, over 40 ns in place of 57 ns. The lowest running amplitude at the five corners is 1.09 V (`doc/runs/model_curves.txt`), and the fit near it reaches down to 0.84 V. At tt, ss_hot and ff_hot, code 7 at 0.6 V the model moved by 0.15, 0.14 and 0.22 MHz (`doc/runs/integration.txt`); at ss_hot and ss_cold, code 7 model_agrees moved from 0.043 to 0.048 % and from 0.037 to 0.039 %, and the bench took 61 s in place of 77 s.
