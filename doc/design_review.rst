@@ -102,13 +102,12 @@ built* (the part does not exist yet, listed in ``signoff/pending``).
      - Each deck at one corner within 4 minutes on one thread, the whole
        sign-off within 30 minutes; times recorded.
      - Times per bench in ``README.md``, and the CI log
-     - open: 73 minutes in all on 8 cores, over the 30 minute aim and
-       within the 120 minute limit of the project's CI. The model's
-       describing-function runs take most of it: ``landing`` takes about
-       500 s a run, and the fault on the bank reruns it at every corner after
-       a new extraction (17 minutes). The core bench of
-       ``signoff/vco_core.toml`` runs Magic's unmerged netlist and takes up to
-       461 s. Every other bench stays within 4 minutes a run
+     - open: 47 minutes in all on 8 cores (clean clone of eab9e43), over
+       the 30 minute aim and within the 120 minute limit of the project's
+       CI, after three recorded attempts took it down from 73. The rows'
+       runs alone fill 28 minutes of 8 cores. The core bench of
+       ``signoff/vco_core.toml`` runs Magic's unmerged netlist and takes up
+       to 489 s; every other bench stays within 4 minutes a run
    * - R10
      - Three 20 kohm pull-ups per tank node load the tank by 2.3 %.
      - Low

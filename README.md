@@ -29,16 +29,16 @@ The drawn core is 24,631 um2 (`signoff run signoff/vco_core.toml`, the sign-off'
 
 ## Results
 
-Figures are from `bash .ci/run` on a clean clone of commit 64bf022 on 2026-12-25 with an empty HOME (73 minutes on 8 cores), at the five corners of the specification's limits. Every transistor row is simulated on the extracted core (Magic's extraction of `layout/vco_core.tcl`, fingers merged), with the buffer, prescaler, tank and filter from their schematics and models; the sign-off's table calls such runs "on the schematic" because the buffer and prescaler have no layout. Model rows come from the model built in the same run on describing-function runs of the extracted core at that corner. The worst corner is given.
+Figures are from `bash .ci/run` on a clean clone of commit eab9e43 on 2026-12-25 with an empty HOME (47 minutes on 8 cores), at the five corners of the specification's limits. Every transistor row is simulated on the extracted core (Magic's extraction of `layout/vco_core.tcl`, fingers merged), with the buffer, prescaler, tank and filter from their schematics and models; the sign-off's table calls such runs "on the schematic" because the buffer and prescaler have no layout. Model rows come from the model built in the same run on describing-function runs of the extracted core at that corner. The worst corner is given.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Lowest band at 1.0 V (cover_low) | <= 2400 MHz | 2356.9 MHz | ss_cold, code 7 | met |
-| Highest band at 0.2 V (cover_high) | >= 2483.5 MHz | 2497.9 MHz | ff_hot, code 0 | met |
-| Band overlap | >= 10 MHz | 32.4 MHz | ff_cold, code 6 | met |
-| KVCO | 60 to 150 MHz/V | 71.3 to 102.8 MHz/V | ff_cold code 7, ss_hot code 7 | met |
-| Differential peak amplitude | >= 600 mV | 1055 mV | ss_hot, code 7 | met |
-| Division by 16 at typical (main_typical) | 15.9 to 16.1 | 15.998 to 16.002 | tt, every code | met |
+| Lowest band at 1.0 V (cover_low) | <= 2400 MHz | 2359.4 MHz | ss_cold, code 7 | met |
+| Highest band at 0.2 V (cover_high) | >= 2483.5 MHz | 2499.8 MHz | ff_hot, code 0 | met |
+| Band overlap | >= 10 MHz | 32.5 MHz | ff_cold, code 6 | met |
+| KVCO | 60 to 150 MHz/V | 71.4 to 102.9 MHz/V | ff_cold code 7, ss_hot code 7 | met |
+| Differential peak amplitude | >= 600 mV | 1056 mV | ss_hot, code 7 | met |
+| Division by 16 at typical (main_typical) | 15.9 to 16.1 | 15.998 to 16.001 | tt, every code | met |
 | Division by 16 at every corner | 15.9 to 16.1 | 15.992 | ss_cold, code 7 | met |
 | Power of core, buffer and prescaler | <= 16 mW | 15.17 mW | tt, code 7 | met |
 | Start-up t90 | <= 50 ns | 47.9 ns | ss_hot, code 7 | met |
@@ -47,20 +47,20 @@ Figures are from `bash .ci/run` on a clean clone of commit 64bf022 on 2026-12-25
 | Junction forward voltage | <= 0.3 V | 0.196 V | ff_cold | met |
 | Amplitude imbalance, 20 mismatch samples | <= 2 % | 0.079 % | tt | met |
 | Core alone, amplitude (`signoff/vco_core.toml`, DRC and LVS clean) | >= 600 mV | 1074 mV | ss_hot, code 7 | met |
-| Edge bands at 0.6 V (project rows) | code 0 >= 2462, code 7 <= 2420 MHz | 2468.2, 2408.4 MHz | ff_hot, ss_cold | met |
+| Edge bands at 0.6 V (project rows) | code 0 >= 2462, code 7 <= 2420 MHz | 2470.0, 2411.0 MHz | ff_hot, ss_cold | met |
 | Band step at 0.6 V in the channels (project row) | <= 36 MHz | 35.6 MHz | ss_hot, code 4 | met |
 | Buffer output into the mixer model (project row) | >= 400 mV | 424 mV | ss_hot, code 0 | met |
 | Junction budget (project row) | <= 0.28 V | 0.196 V | ff_cold | met |
 | Filter resonance at cs, running core (project row) | 4.6 to 5.2 GHz | 2.73 to 8.48 GHz | every corner | missed, three attempts |
-| Crossing rows (`signoff/crossings.toml`) | as the rows above | cover_low 2430.8, cover_high 2477.7, edges 2479.9 and 2448.3, step 38.9 MHz | cap_cmim crossings | missed, three attempts |
+| Crossing rows (`signoff/crossings.toml`) | as the rows above | cover_low 2433.3, cover_high 2479.6, edges 2482.6 and 2450.2, step 39.0 MHz | cap_cmim crossings | missed, three attempts |
 | Phase noise at 3 MHz, worst code and tuning (model estimate) | <= -122 dBc/Hz (stretch -126) | -136.7 dBc/Hz | ss_hot, code 7 | met, stretch met |
-| Model against the extracted transistors at the tuning ends (model_agrees) | <= 0.5 % | 0.195 % | ff_hot, code 7 | met |
-| Landing after the search, every channel, from 0.2 V and 1.0 V (model with logic) | <= 20 MHz | 18.0 MHz | ss_cold | met |
+| Model against the extracted transistors at the tuning ends (model_agrees) | <= 0.5 % | 0.179 % | ff_hot, code 7 | met |
+| Landing after the search, every channel, from 0.2 V and 1.0 V (model with logic) | <= 20 MHz | 18.1 MHz | ss_hot | met |
 | Logic bench failures (Icarus, behavioural VCO from the model at tt) | 0 | 0 | | met |
 | Unknown outputs after reset (Icarus) | 0 | 0 | | met |
 | Flow of band_select: routing DRC, antennas | 0, 0 | 0, 0 | | met |
 | Flow of band_select: setup and hold slack, slow and fast with 5 % derate | >= 0 ns | 3.385 ns, 0.099 ns | slow (setup), fast (hold) | met |
-| Planted faults: prescaler stack capacitor, pair gate in the layout, swapped bank bits, reversed nearer-of-pair | caught | caught by prescaler_junctions (0.377 V), LVS, landing (25.7 to 34.8 MHz at every corner), logic_bench (115 failures) | | met |
+| Planted faults: prescaler stack capacitor, pair gate in the layout, swapped bank bits, reversed nearer-of-pair | caught | caught by prescaler_junctions (0.377 V), LVS, landing (25.8 to 35.1 MHz at every corner), logic_bench (113 failures) | | met |
 
 Every unmet row stands in `signoff/pending`, with its figure and reason. Design failures met on the way, with their causes, fixes and attempt counts, are in `doc/failures.md`. The design-review findings and what covers each are in `doc/design_review.rst`.
 
@@ -70,17 +70,17 @@ The architecture sets budgets below the specification's limits for the second bu
 
 | Budget | Aim | Today | Where from |
 |---|---|---|---|
-| Edge bands at 0.6 V, locked corners | f(0) >= 2462, f(7) <= 2420 MHz | 2468.2 (ff_hot), 2408.4 MHz (ss_cold) | sign-off run |
-| Edge bands at 0.6 V, crossings | as above | 2448.3 (ff_hot_mimhigh), 2479.9 MHz (ss_cold_mimlow); the supply crossings meet both | sign-off run, `doc/runs/crossings.txt` |
-| Band step at 0.6 V in the codes that reach the channels | <= 36 MHz | up to 35.6 (locked), 34.9 (ss_cold_hv), 38.9 MHz (ff_cold_mimhigh) | sign-off run |
-| Centre spread at 0.6 V, code 4 | about 200 MHz | 156 MHz over the locked corners, 255 MHz with the crossings | sign-off run, and `signoff sim signoff/crossings.toml plan --at code=4` run once |
-| Coverage margin | >= 10 MHz locked, >= 0 at crossings | 14.4 MHz (cover_high, ff_hot) and 43.1 MHz (cover_low, ss_cold); -5.8 and -30.8 MHz at the cap_cmim crossings | sign-off run |
+| Edge bands at 0.6 V, locked corners | f(0) >= 2462, f(7) <= 2420 MHz | 2470.0 (ff_hot), 2411.0 MHz (ss_cold) | sign-off run |
+| Edge bands at 0.6 V, crossings | as above | 2450.2 (ff_hot_mimhigh), 2482.6 MHz (ss_cold_mimlow); the supply crossings meet both | sign-off run, `doc/runs/crossings.txt` |
+| Band step at 0.6 V in the codes that reach the channels | <= 36 MHz | up to 35.6 (locked), 35.0 (ss_cold_hv), 39.0 MHz (ff_cold_mimhigh) | sign-off run |
+| Centre spread at 0.6 V, code 4 | about 200 MHz | 157 MHz over the locked corners, 256 MHz with the crossings | sign-off run, and `signoff sim signoff/crossings.toml plan --at code=4` run once on eab9e43 |
+| Coverage margin | >= 10 MHz locked, >= 0 at crossings | 16.3 MHz (cover_high, ff_hot) and 40.6 MHz (cover_low, ss_cold); -3.9 and -33.3 MHz at the cap_cmim crossings | sign-off run |
 | Start-up t90 at every locked corner | <= 45 ns | 47.9 ns at ss_hot, code 7, 2.9 ns over | sign-off run; `doc/runs/startup_tolerance.txt` (moves under 0.2 ns with tolerances ten times tighter) |
 | Power at tt | core <= 11 mW, total <= 14.5 mW | core 10.8 to 11.7 mW, total 14.55 to 15.14 mW | `doc/runs/budget.txt` |
 | Buffer current at tt, mixer load included | <= 2 mA | 2.65 mA on its bench, 2.7 to 2.9 mA in the VCO | `doc/runs/crossings.txt`, `doc/runs/budget.txt` |
 | Prescaler power at tt | <= 1.5 mW | 0.26 to 0.28 mW | `doc/runs/budget.txt` |
 | Differential peak amplitude at tt | 1.3 to 1.5 V | 1.42 to 1.68 V, over in the upper bands | sign-off run |
-| KVCO at tt | 75 to 120 MHz/V | 82.7 to 89.1 MHz/V | sign-off run |
+| KVCO at tt | 75 to 120 MHz/V | 83.1 to 89.3 MHz/V | sign-off run |
 | Buffer output at each node | >= 0.4 V peak | 424 mV at ss_hot; at least 406 mV on the buffer bench at every crossing for 0.45 V of tank swing a node | sign-off run, `doc/runs/crossings.txt` |
 | Junction forward voltage | <= 0.28 V at every corner and crossing | 0.196 V (ratings); 0.194 V on the prescaler bench at the crossings | sign-off run, `doc/runs/crossings.txt` |
 | 2f0 filter, running state | 4.6 to 5.2 GHz | no resonance there; the filter cuts the pair's 2f0 current from 3.8 to 0.6 mA (code 0) and 4.1 to 1.3 mA (code 7) at tt | `doc/runs/filter_sizing.txt`, `doc/runs/filter_effect.txt` |
@@ -140,25 +140,25 @@ Design records that are too long or too special for CI are make targets whose ou
 
 ## Bench times
 
-Wall time of one run on one thread while eight ran side by side, from the `bash .ci/run` above on 8 cores. The whole run took 73 minutes: about 5 for the crossings, 8 for `signoff/vco_core.toml`, 44 for the rows of `signoff/vigtank.toml` and 17 for its planted faults. That is over the architecture's aim of 30 minutes, and the landing bench is over its aim of 4 minutes a run. The model's describing-function runs (two drives of 57 ns at a 2 ps step for each point, 18 points at each corner for landing) take most of that, and the fault on the bank reruns landing at every corner after a new extraction.
+Wall time of one run on one thread while eight ran side by side, from the `bash .ci/run` above on 8 cores. The whole run took 47 minutes: under a minute for setup, tests and extraction (the Debian packages were already installed), 4 for the crossings, 8 for `signoff/vco_core.toml`, 29 for the rows of `signoff/vigtank.toml` and 6 for its planted faults. That is over the architecture's aim of 30 minutes, and the core bench of `signoff/vco_core.toml` is over its aim of 4 minutes a run. The run on 64bf022 took 73 minutes; trapezoidal integration of the model's runs and of band and plan, and a shorter drive, took it to 47 (three attempts in `doc/failures.md`). The rows' runs alone add up to 3.8 hours of one core, which fill 28 minutes of 8 cores.
 
 | Configuration | Bench | Runs | Mean | Longest |
 |---|---|---|---|---|
-| vigtank | band (three transients) | 40 | 155 s | 195 s |
-| vigtank | plan (two transients) | 40 | 80 s | 105 s |
-| vigtank | model (four drives, two transients) | 40 | 127 s | 159 s |
-| vigtank | pnoise (two transients, 16 .noise runs, two AC runs) | 40 | 30 s | 40 s |
-| vigtank | landing (18 drives, 96 searches in Icarus) | 5 | 500 s | 511 s |
-| vigtank | filter (one transient, eight AC runs) | 10 | 23 s | 36 s |
-| vigtank | startup | 10 | 60 s | 80 s |
-| vigtank | ratings | 4 | 186 s | 206 s |
-| vigtank | imbalance | 20 | 39 s | 46 s |
-| vigtank | logic (Icarus: 120 searches and the reset test) | 1 | 16 s | 16 s |
-| vigtank | flow (stock OpenROAD flow, two OpenSTA corners) | 1 | 170 s | 170 s |
-| crossings | band | 6 | 127 s | 161 s |
-| crossings | plan | 15 | 75 s | 92 s |
-| crossings | prescaler | 3 | 7 s | 8 s |
-| vco_core | core (Magic's netlist, fingers unmerged) | 3 | 358 s | 461 s |
+| vigtank | band (three transients) | 40 | 121 s | 164 s |
+| vigtank | plan (two transients) | 40 | 57 s | 72 s |
+| vigtank | model (four drives, two transients) | 40 | 53 s | 59 s |
+| vigtank | pnoise (two transients, 16 .noise runs, two AC runs) | 40 | 26 s | 32 s |
+| vigtank | landing (20 drives, 96 searches in Icarus) | 5 | 190 s | 211 s |
+| vigtank | filter (one transient, eight AC runs) | 10 | 21 s | 26 s |
+| vigtank | startup | 10 | 61 s | 85 s |
+| vigtank | ratings | 4 | 160 s | 176 s |
+| vigtank | imbalance | 20 | 33 s | 34 s |
+| vigtank | logic (Icarus: 120 searches and the reset test) | 1 | 17 s | 17 s |
+| vigtank | flow (stock OpenROAD flow, two OpenSTA corners) | 1 | 169 s | 169 s |
+| crossings | band | 6 | 104 s | 127 s |
+| crossings | plan | 15 | 58 s | 71 s |
+| crossings | prescaler | 3 | 6 s | 7 s |
+| vco_core | core (Magic's netlist, fingers unmerged) | 3 | 383 s | 489 s |
 
 ## Kit rules
 

@@ -58,15 +58,15 @@ div16 runs at up to about 170 MHz and is counted in its own clock domain. The wi
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit 64bf022, at the five corners of the specification's limits: tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C), ff_cold and ff_hot (1.26 V, -40 and 85 C). "Extracted" means the extracted core with the buffer and prescaler schematics, the lumped tank and the filter model.
+Figures from `bash .ci/run` on a clean clone of commit eab9e43, at the five corners of the specification's limits: tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C), ff_cold and ff_hot (1.26 V, -40 and 85 C). "Extracted" means the extracted core with the buffer and prescaler schematics, the lumped tank and the filter model.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Lowest band at 1.0 V (code 7) | <= 2400 MHz | 2356.9 MHz | ss_cold | extracted |
-| Highest band at 0.2 V (code 0) | >= 2483.5 MHz | 2497.9 MHz | ff_hot | extracted |
-| Band overlap | >= 10 MHz | 32.4 MHz | ff_cold, code 6 | extracted |
-| KVCO, every band | 60 to 150 MHz/V | 71.3 to 102.8 MHz/V | ff_cold, ss_hot | extracted |
-| Differential peak amplitude | >= 600 mV | 1055 mV | ss_hot, code 7 | extracted |
+| Lowest band at 1.0 V (code 7) | <= 2400 MHz | 2359.4 MHz | ss_cold | extracted |
+| Highest band at 0.2 V (code 0) | >= 2483.5 MHz | 2499.8 MHz | ff_hot | extracted |
+| Band overlap | >= 10 MHz | 32.5 MHz | ff_cold, code 6 | extracted |
+| KVCO, every band | 60 to 150 MHz/V | 71.4 to 102.9 MHz/V | ff_cold, ss_hot | extracted |
+| Differential peak amplitude | >= 600 mV | 1056 mV | ss_hot, code 7 | extracted |
 | Division by 16, whole VCO | 15.9 to 16.1 | 15.992 to 16.004 | every corner | extracted |
 | Power of core, buffer and prescaler | <= 16 mW | 15.17 mW | tt, code 7 | extracted |
 | Start-up to 90 %, 10 ns ramp, 1 mV seed | <= 50 ns | 47.9 ns | ss_hot, code 7 | extracted |
@@ -74,15 +74,15 @@ Figures from `bash .ci/run` on a clean clone of commit 64bf022, at the five corn
 | Junction forward voltage | <= 0.3 V | 0.196 V | ff_cold | extracted |
 | Amplitude imbalance, 20 mismatch samples | <= 2 % | 0.079 % | tt | extracted |
 | Phase noise at 3 MHz | <= -122 dBc/Hz (stretch -126) | -136.7 dBc/Hz | ss_hot, code 7 | model estimate |
-| Model against the transistors at the tuning ends | <= 0.5 % | 0.195 % | ff_hot, code 7 | model and extracted |
-| Landing within a channel after the search | <= 20 MHz | 18.0 MHz | ss_cold | model with logic |
+| Model against the transistors at the tuning ends | <= 0.5 % | 0.179 % | ff_hot, code 7 | model and extracted |
+| Landing within a channel after the search | <= 20 MHz | 18.1 MHz | ss_hot | model with logic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | logic (Icarus) |
 | band_select routing DRC and antenna violations | 0, 0 | 0, 0 | | routed layout |
 | band_select setup and hold slack, 5 % derate | >= 0 | 3.385 ns, 0.099 ns | slow, fast | routed layout |
 | Core alone with its tank, DRC and LVS clean | >= 600 mV | 1074 mV | ss_hot, code 7 | extracted |
 | 2f0 filter resonance at cs (project row) | 4.6 to 5.2 GHz | none between 3.46 and 7.82 GHz | every corner | extracted, unmet |
 
-The crossings of the specification's ranges that the locked corners leave out (slow transistors with low cap_cmim, fast with high) miss the coverage rows by up to 31 MHz and the edge bands at 0.6 V by up to 60 MHz; they are run in `signoff/crossings.toml` and listed in `signoff/pending` with their figures.
+The crossings of the specification's ranges that the locked corners leave out (slow transistors with low cap_cmim, fast with high) miss the coverage rows by up to 33 MHz and the edge bands at 0.6 V by up to 63 MHz; they are run in `signoff/crossings.toml` and listed in `signoff/pending` with their figures.
 
 ## Model
 

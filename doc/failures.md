@@ -238,3 +238,4 @@ Figures are from the schematic unless said otherwise.
 
 - Symptom: after attempt 1 a drive still took about 10 s, 4 of them in each model run and 20 in each landing run.
 - Fix: the drive rises from 0.7 V in place of 0.4 V, over 40 ns in place of 57 ns. The lowest running amplitude at the five corners is 1.09 V (`doc/runs/model_curves.txt`), and the fit near it reaches down to 0.84 V. At tt, ss_hot and ff_hot, code 7 at 0.6 V the model moved by 0.15, 0.14 and 0.22 MHz (`doc/runs/integration.txt`); at ss_hot and ss_cold, code 7 model_agrees moved from 0.043 to 0.048 % and from 0.037 to 0.039 %, and the bench took 61 s in place of 77 s.
+- Result of the three: `bash .ci/run` on a clean clone of eab9e43 took 47 minutes on 8 cores, with landing at 190 to 211 s a run and the faults at 6 minutes. The rows' runs alone add up to 3.8 hours of one core, which fill 28 minutes of 8 cores, so the aim of 30 minutes stays unmet and listed in `signoff/pending`. The crossing rows moved with attempt 2 and stay missed: cover_low 2433.3 MHz, cover_high 2479.6 MHz, edge_bottom 2482.6 MHz, edge_top 2450.2 MHz and channel_step 39.0 MHz.
