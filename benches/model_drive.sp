@@ -6,10 +6,11 @@ vigtank model drive: the loaded core across its tank, driven by a differential s
 * The source floats, so the tank's common-mode path sets tp and tn about
 * ground as it does in the running core. The amplitude rises by 1 to 2 % a
 * cycle over the running amplitudes, so each cycle is close to the steady
-* state at its own amplitude and the feed follows it. The second pass adds the third harmonic that the core
-* and tank would carry at each amplitude, faded in over the first nanosecond
-* so that the operating point sees no voltage across the tank. The sense
-* sources carry the current into the core and buffer alone.
+* state at its own amplitude and the feed follows it. The second pass adds
+* the third harmonic that the core and tank would carry at each amplitude,
+* faded in over the first nanosecond so that the operating point sees no
+* voltage across the tank. The sense sources carry the current into the core
+* and buffer alone.
 .param amp_first=0.7 amp_last=2.3 amp_rise=40n drive_hz=2.44e9
 .param third_re0=0 third_re1=0 third_re2=0 third_im0=0 third_im1=0 third_im2=0
 bamp amp 0 v = {amp_first} + ({amp_last} - {amp_first})*min(time/{amp_rise}, 1)
