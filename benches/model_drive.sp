@@ -4,7 +4,7 @@ vigtank model drive: the loaded core across its tank, driven by a differential s
 
 * DIFFERENTIAL DRIVE
 * The source floats, so the tank's common-mode path sets tp and tn about
-* ground as it does in the running core. The amplitude rises by 1 to 2 % a
+* ground as it does in the running core. The amplitude rises by 0.8 to 1.5 % a
 * cycle over the running amplitudes, so each cycle is close to the steady
 * state at its own amplitude and the feed follows it. The second pass adds
 * the third harmonic that the core and tank would carry at each amplitude,
