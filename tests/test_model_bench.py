@@ -1,6 +1,6 @@
 import pytest
 
-from vigtank import measure, model_bench
+from vigtank import measure, model, model_bench
 
 HELD = {0: 2480e6, 1: 2450e6, 2: 2420e6}
 
@@ -50,5 +50,5 @@ def test_drive_spans_every_running_amplitude_with_the_fit_around_it():
     rate = (setup.last - setup.first) / setup.rise
     first_fitted = setup.first + rate * model_bench.SKIP_CYCLES / model_bench.DRIVE_HZ
     amplitudes = running_amplitudes()
-    assert first_fitted < min(amplitudes) - 0.25
-    assert setup.last > max(amplitudes) + 0.25
+    assert first_fitted < min(amplitudes) - model.NEAR_HALF_WIDTH
+    assert setup.last > max(amplitudes) + model.NEAR_HALF_WIDTH

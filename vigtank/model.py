@@ -87,6 +87,9 @@ def leeson_dbc(frequency, offset, amplitude, resistance, noise_factor, quality, 
 
 
 # CORE, FROM ITS DESCRIBING FUNCTION
+NEAR_HALF_WIDTH = 0.25  # V either side of the amplitude found, for the local refit
+
+
 class CoreAdmittance:
     """Large-signal differential conductance and capacitance of the loaded core against amplitude.
 
@@ -112,7 +115,7 @@ class CoreAdmittance:
     def capacitance(self, amplitude):
         return _polyval(self.capacitance_fit, amplitude)
 
-    def near(self, amplitude, half_width=0.25):
+    def near(self, amplitude, half_width=NEAR_HALF_WIDTH):
         chosen = [index for index, value in enumerate(self.amplitudes) if abs(value - amplitude) <= half_width]
         return CoreAdmittance([self.amplitudes[index] for index in chosen],
                               [self.conductances[index] for index in chosen],

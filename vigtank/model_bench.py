@@ -26,7 +26,7 @@ class Integration(NamedTuple):
 # Trapezoidal integration: the reference at 2 ps reads within 0.006 % of a converged step, and the drive at
 # 5 ps within 0.005 % of one at 2 ps; gear at 2 ps read the reference 0.03 % low (doc/runs/integration.txt).
 # The running amplitudes lie between 1.09 and 2.02 V at every corner (doc/runs/model_curves.txt), and the
-# model fits 0.25 V either side of them.
+# model refits model.NEAR_HALF_WIDTH (0.25 V) either side of them.
 DRIVE = Integration("trap", "5p")
 REFERENCE = Integration("trap", "2p")
 
