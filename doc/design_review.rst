@@ -102,7 +102,8 @@ built* (the part does not exist yet, listed in ``signoff/pending``).
      - Each deck at one corner within 4 minutes on one thread, the whole
        sign-off within 30 minutes; times recorded.
      - Times per bench in ``README.md``, and the CI log
-     - open: 47 minutes in all on 8 cores (clean clone of eab9e43), over
+     - open: 44 to 47 minutes in all on 8 cores (clean clones of 9cde416
+       and eab9e43), over
        the 30 minute aim and within the 120 minute limit of the project's
        CI, after three recorded attempts took it down from 73. The rows'
        runs alone fill 28 minutes of 8 cores. The core bench of

@@ -140,7 +140,7 @@ Design records that are too long or too special for CI are make targets whose ou
 
 ## Bench times
 
-Wall time of one run on one thread while eight ran side by side, from the `bash .ci/run` above on 8 cores. The whole run took 47 minutes: under a minute for setup, tests and extraction (the Debian packages were already installed), 4 for the crossings, 8 for `signoff/vco_core.toml`, 29 for the rows of `signoff/vigtank.toml` and 6 for its planted faults. That is over the architecture's aim of 30 minutes, and the core bench of `signoff/vco_core.toml` is over its aim of 4 minutes a run. The run on 64bf022 took 73 minutes; trapezoidal integration of the model's runs and of band and plan, and a shorter drive, took it to 47 (three attempts in `doc/failures.md`). The rows' runs alone add up to 3.8 hours of one core, which fill 28 minutes of 8 cores.
+Wall time of one run on one thread while eight ran side by side, from the `bash .ci/run` above on 8 cores. The whole run took 47 minutes: under a minute for setup, tests and extraction (the Debian packages were already installed), 4 for the crossings, 8 for `signoff/vco_core.toml`, 29 for the rows of `signoff/vigtank.toml` and 6 for its planted faults. That is over the architecture's aim of 30 minutes, and the core bench of `signoff/vco_core.toml` is over its aim of 4 minutes a run. The run on 64bf022 took 73 minutes; trapezoidal integration of the model's runs and of band and plan, and a shorter drive, took it to 47 (three attempts in `doc/failures.md`). The rows' runs alone add up to 3.8 hours of one core, which fill 28 minutes of 8 cores. A second run on a clean clone of 9cde416, which adds to eab9e43 only documents, comments and a named constant in the model, gave every figure and verdict equal in 44 minutes.
 
 | Configuration | Bench | Runs | Mean | Longest |
 |---|---|---|---|---|
