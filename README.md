@@ -142,23 +142,25 @@ Design records that are too long or too special for CI are make targets whose ou
 
 Wall time of one run on one thread while eight ran side by side, from the `bash .ci/run` above on 8 cores. The whole run took 47 minutes: under a minute for setup, tests and extraction (the Debian packages were already installed), 4 for the crossings, 8 for `signoff/vco_core.toml`, 29 for the rows of `signoff/vigtank.toml` and 6 for its planted faults. That is over the architecture's aim of 30 minutes, and the core bench of `signoff/vco_core.toml` is over its aim of 4 minutes a run. The run on 64bf022 took 73 minutes; trapezoidal integration of the model's runs and of band and plan, and a shorter drive, took it to 47 (three attempts in `doc/failures.md`). The rows' runs alone add up to 3.8 hours of one core, which fill 28 minutes of 8 cores. A second run on a clean clone of 9cde416, which adds to eab9e43 only documents, comments and a named constant in the model, gave every figure and verdict equal in 44 minutes.
 
-| Configuration | Bench | Runs | Mean | Longest |
-|---|---|---|---|---|
-| vigtank | band (three transients) | 40 | 121 s | 164 s |
-| vigtank | plan (two transients) | 40 | 57 s | 72 s |
-| vigtank | model (four drives, two transients) | 40 | 53 s | 59 s |
-| vigtank | pnoise (two transients, 16 .noise runs, two AC runs) | 40 | 26 s | 32 s |
-| vigtank | landing (20 drives, 96 searches in Icarus) | 5 | 190 s | 211 s |
-| vigtank | filter (one transient, eight AC runs) | 10 | 21 s | 26 s |
-| vigtank | startup | 10 | 61 s | 85 s |
-| vigtank | ratings | 4 | 160 s | 176 s |
-| vigtank | imbalance | 20 | 33 s | 34 s |
-| vigtank | logic (Icarus: 120 searches and the reset test) | 1 | 17 s | 17 s |
-| vigtank | flow (stock OpenROAD flow, two OpenSTA corners) | 1 | 169 s | 169 s |
-| crossings | band | 6 | 104 s | 127 s |
-| crossings | plan | 15 | 58 s | 71 s |
-| crossings | prescaler | 3 | 6 s | 7 s |
-| vco_core | core (Magic's netlist, fingers unmerged) | 3 | 383 s | 489 s |
+CPU minutes are runs times the mean wall time of one run, so they are what each bench costs one core. The rows of `signoff/vigtank.toml` take 226 CPU minutes, the crossings 25 and the core bench 19; band and plan alone take 119, over half of the rows' cost, and the faults' reruns (landing at five corners for the bank fault) are not in the table.
+
+| Configuration | Bench | Runs | Mean | Longest | CPU minutes |
+|---|---|---|---|---|---|
+| vigtank | band (three transients) | 40 | 121 s | 164 s | 80.7 |
+| vigtank | plan (two transients) | 40 | 57 s | 72 s | 38.0 |
+| vigtank | model (four drives, two transients) | 40 | 53 s | 59 s | 35.3 |
+| vigtank | pnoise (two transients, 16 .noise runs, two AC runs) | 40 | 26 s | 32 s | 17.3 |
+| vigtank | landing (20 drives, 96 searches in Icarus) | 5 | 190 s | 211 s | 15.8 |
+| vigtank | filter (one transient, eight AC runs) | 10 | 21 s | 26 s | 3.5 |
+| vigtank | startup | 10 | 61 s | 85 s | 10.2 |
+| vigtank | ratings | 4 | 160 s | 176 s | 10.7 |
+| vigtank | imbalance | 20 | 33 s | 34 s | 11.0 |
+| vigtank | logic (Icarus: 120 searches and the reset test) | 1 | 17 s | 17 s | 0.3 |
+| vigtank | flow (stock OpenROAD flow, two OpenSTA corners) | 1 | 169 s | 169 s | 2.8 |
+| crossings | band | 6 | 104 s | 127 s | 10.4 |
+| crossings | plan | 15 | 58 s | 71 s | 14.5 |
+| crossings | prescaler | 3 | 6 s | 7 s | 0.3 |
+| vco_core | core (Magic's netlist, fingers unmerged) | 3 | 383 s | 489 s | 19.1 |
 
 ## Kit rules
 
