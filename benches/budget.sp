@@ -16,10 +16,10 @@ vpre pre_src 0 dc {vdd} pwl(0 0 10n {vdd})
 rpre pre_src vdd_pre 0.1
 
 * VCO, AS IN ITS TOP LEVEL BUT SPLIT AT THE SUPPLY
-xosc vdd_core 0 tp tn cs vtune gate0 gate1 gate2 bias0 bias1 bias2 vco_oscillator
-xbuf tp tn lo_p lo_n vdd_buf 0 vco_buffer
+xosc vdd_core vdd_core 0 tp tn cs vtune gate0 gate1 gate2 bias0 bias1 bias2 vco_oscillator
+xbuf tp tn lo_p lo_n vdd_buf vdd_buf 0 vco_buffer
 xmix lo_p lo_n vdd_buf mixer_load
-xpre lo_p div16 vdd_pre 0 vco_prescaler
+xpre lo_p div16 vdd_pre vdd_pre 0 vco_prescaler
 xdivload div16 0 cparasitic c=20f
 
 .ic v(tp)=0.5m v(tn)=-0.5m

@@ -17,7 +17,7 @@ Rdrive_p drive_p tp 20
 Rdrive_n drive_n tn 20
 
 * DEVICE AND LOADS
-Xbuffer tp tn lo_p lo_n vdd 0 vco_buffer
+Xbuffer tp tn lo_p lo_n vdd vdd 0 vco_buffer
 Xmixer lo_p lo_n vdd mixer_load
 Xprescaler lo_p 0 cparasitic C=30f
 

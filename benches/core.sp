@@ -4,7 +4,7 @@ vigtank core: the drawn core with its tank, filter, feed and buffer, band code 7
 .include ../spice/vco_core.spice
 .include ../spice/vco_tank.spice
 .include ../spice/vco_filter.spice
-.include ../spice/vco_feed.spice
+.include ../build/netlist/vco_feed.spice
 .include ../build/netlist/vco_buffer.spice
 .include ../spice/mixer_load.spice
 
@@ -16,8 +16,8 @@ rsup vsrc vdd 0.1
 xcore tp tn cs vtune gate0 gate1 gate2 bias0 bias1 bias2 0 vco_core
 xtank tp tn vco_tank
 xfilter feed cs vco_filter
-xfeed vdd feed 0 vco_feed
-xbuf tp tn lo_p lo_n vdd 0 vco_buffer
+xfeed vdd vdd feed 0 vco_feed
+xbuf tp tn lo_p lo_n vdd vdd 0 vco_buffer
 xmix lo_p lo_n vdd mixer_load
 
 .ic v(tp)=0.5m v(tn)=-0.5m

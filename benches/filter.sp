@@ -13,8 +13,8 @@ rsup vsrc vdd 0.1
 * OSCILLATOR AND BUFFER
 * The prescaler hangs off lo_p with no path to cs, and its dynamic latches keep
 * the operating point from converging, so it is left out here.
-xosc vdd 0 tp tn cs vtune gate0 gate1 gate2 bias0 bias1 bias2 vco_oscillator
-xbuf tp tn lo_p lo_n vdd 0 vco_buffer
+xosc vdd vdd 0 tp tn cs vtune gate0 gate1 gate2 bias0 bias1 bias2 vco_oscillator
+xbuf tp tn lo_p lo_n vdd vdd 0 vco_buffer
 xmix lo_p lo_n vdd mixer_load
 
 * STATE HOLDERS

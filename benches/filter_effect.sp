@@ -18,7 +18,7 @@ xcore tp tn pair_cs vtune gate0 gate1 gate2 bias0 bias1 bias2 0 vco_core
 vsense cs pair_cs dc 0
 xtank tp tn vco_tank
 xfilter feed cs vco_filter
-xfeed vdd feed 0 vco_feed
+xfeed vdd vdd feed 0 vco_feed
 xwell cs 0 ddnwpsub w=88.8u l=28.12u
 
 * FILTER BYPASS
@@ -27,7 +27,7 @@ xwell cs 0 ddnwpsub w=88.8u l=28.12u
 rtie feed cs {1m + (1 - bypassed)*1T}
 
 * BUFFER AND ITS LOAD
-xbuf tp tn lo_p lo_n vdd_buf 0 vco_buffer
+xbuf tp tn lo_p lo_n vdd_buf vdd_buf 0 vco_buffer
 xmix lo_p lo_n vdd_buf mixer_load
 
 .ic v(tp)=0.5m v(tn)=-0.5m

@@ -7,8 +7,8 @@
 vsup vsrc 0 dc {vdd}
 rsup vsrc vdd 0.1
 xcore tp tn cs vtune gate0 gate1 gate2 bias0 bias1 bias2 0 vco_core
-xsupply vdd 0 cs vco_supply
-xbuf tp tn lo_p lo_n vdd 0 vco_buffer
+xsupply vdd vdd 0 cs vco_supply
+xbuf tp tn lo_p lo_n vdd vdd 0 vco_buffer
 xmix lo_p lo_n vdd mixer_load
 
 * TUNING AND BAND CODE DRIVERS, SETTLED

@@ -4,7 +4,7 @@ vigtank loopgain: small-signal loop gain of the pair, broken at its gates, at th
 .include ../build/netlist/vco_buffer.spice
 .include ../spice/vco_tank.spice
 .include ../spice/vco_filter.spice
-.include ../spice/vco_feed.spice
+.include ../build/netlist/vco_feed.spice
 .include ../spice/mixer_load.spice
 
 .param code=7 vt=0.6
@@ -22,7 +22,7 @@ vb2 bias2 0 {(1-b2)*vdd}
 * TANK, FILTER AND FEED AS IN VCO
 xtank tp tn vco_tank
 xfilter feed cs vco_filter
-xfeed vdd feed 0 vco_feed
+xfeed vdd vdd feed 0 vco_feed
 
 * PAIR AS IN VCO_PAIR, ITS GATES DRIVEN
 * The loop is opened at the gates. A copy of the pair with its drains and
@@ -47,7 +47,7 @@ xcbyp vtune 0 cap_cmim w=82u l=82u
 xcfix_p tp 0 cap_cmim w=6u l=6u
 xcfix_n tn 0 cap_cmim w=6u l=6u
 xwell cs 0 ddnwpsub w=88.8u l=28.12u
-xbuf tp tn lo_p lo_n vdd 0 vco_buffer
+xbuf tp tn lo_p lo_n vdd vdd 0 vco_buffer
 xmix lo_p lo_n vdd mixer_load
 
 .control

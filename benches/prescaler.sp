@@ -21,7 +21,7 @@ vdrive_ref dref 0 pwl(0 0 10n {vdd})
 bdrive drive 0 v = v(dref) + {amp}*min(1, exp((time - {tfull})/2n))*(sin(2*pi*{fin}*time) - 1)
 rdrive drive in 250
 
-xdut in out vdd vss vco_prescaler
+xdut in out vdd vdd vss vco_prescaler
 xload out vss cparasitic C=20f
 
 * PARAMETERS FOR THE CONTROL BLOCK

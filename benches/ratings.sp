@@ -32,7 +32,7 @@ rb0 b0src bias0 1k
 rb1 b1src bias1 1k
 rb2 b2src bias2 1k
 
-xvco vdd 0 vtune gate0 gate1 gate2 bias0 bias1 bias2 lo_p lo_n div16 vco
+xvco vdd 0 vdd vtune gate0 gate1 gate2 bias0 bias1 bias2 lo_p lo_n div16 vco
 xmix lo_p lo_n vdd mixer_load
 xdivload div16 0 cparasitic c=20f
 

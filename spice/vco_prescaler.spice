@@ -1,7 +1,7 @@
 .include ../build/netlist/vco_limiter.spice
 .include ../build/netlist/tspc_div2.spice
 
-.subckt vco_prescaler in out vdd vss
+.subckt vco_prescaler in out en vdd vss
 xlimiter in clock vdd vss vco_limiter
 
 * DIVIDE BY 16

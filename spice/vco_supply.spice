@@ -1,9 +1,9 @@
 .include vco_filter.spice
-.include vco_feed.spice
+.include ../build/netlist/vco_feed.spice
 
-.subckt vco_supply vdd vss cs
+.subckt vco_supply vdd en vss cs
 xfilter feed cs vco_filter
-xfeed vdd feed vss vco_feed
+xfeed vdd en feed vss vco_feed
 
 * PAIR WELL TO SUBSTRATE
 * The kit's MOS model carries no well junction, and the drawn core's LVS has no

@@ -216,7 +216,7 @@ CORE = [("xcore.xmos0", "sg13_hv_pmos", ("cs", "tn", "tp", "cs")),
     ("n.xcore.x7.nr1", "bank"),
     ("r.xcore.x9.r1", "bank"),
     ("r.xcore.x363.r1", "other"),
-    ("n.xsupply.xfeed.xr.nr1", "feed"),
+    ("n.xsupply.xfeed.xr1.nr1", "feed"),
     ("r.xsupply.xfilter.r_f", "feed"),
     ("r.xtank.r_p", "tank"),
     ("n.xbuf.xm1.nsg13_lv_nmos", "buffer"),
@@ -243,7 +243,7 @@ def test_core_leaves_and_their_groups():
 
 
 def test_silent_poly_resistor_fails():
-    devices = {"n.xcore.x7.nr1": 1e-27, "n.xsupply.xfeed.xr.nr1": 4e-24, "r.xtank.r_p": 3e-23, "r.xtank.r_n": 3e-23}
+    devices = {"n.xcore.x7.nr1": 1e-27, "n.xsupply.xfeed.xr1.nr1": 4e-24, "r.xtank.r_p": 3e-23, "r.xtank.r_n": 3e-23}
     pnoise.require_poly_noise(devices, CORE)
     for silent in devices:
         with pytest.raises(MeasureError):

@@ -215,7 +215,7 @@ def group_shares(spectra, core):
 def require_poly_noise(devices, core):
     """Each of the bank's rhigh, the feed's rppd and both tank resistors must make noise."""
     expected = [f"n.{name}." for name, kind, _ in core if kind == "rhigh"]
-    expected += ["n.xsupply.xfeed.xr.", "r.xtank.r_p", "r.xtank.r_n"]
+    expected += ["n.xsupply.xfeed.xr1.", "r.xtank.r_p", "r.xtank.r_n"]
     for source in expected:
         values = [value for device, value in devices.items() if device == source or device.startswith(source)]
         if not values or not all(value > 0 for value in values):

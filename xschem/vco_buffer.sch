@@ -34,6 +34,7 @@ C {iopin.sym} -100 -180 0 0 {name=p1 lab=tp}
 C {iopin.sym} -100 -150 0 0 {name=p2 lab=tn}
 C {iopin.sym} -100 -120 0 0 {name=p3 lab=lo_p}
 C {iopin.sym} -100 -90 0 0 {name=p4 lab=lo_n}
+C {iopin.sym} -100 -210 0 0 {name=p55 lab=en}
 C {iopin.sym} -100 -60 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -100 -30 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
