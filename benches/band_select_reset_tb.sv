@@ -4,7 +4,7 @@ module band_select_reset_tb;
 
     localparam real CLK_NS   = 31.25;
     localparam real DIV16_NS = 6.557;  // 2440 MHz / 16
-    localparam int  OUTPUTS  = 9;
+    localparam int  OUTPUTS  = 10;
 
     logic        clk_ref = 1'bx;
     logic        rst_n = 1'bx;
@@ -12,7 +12,7 @@ module band_select_reset_tb;
     logic [11:0] chan_mhz = 'x;
     logic        div16 = 1'bx;
     logic [2:0]  gate, bias;
-    logic        hold_vtune, busy, done;
+    logic        hold_vtune, busy, done, error;
 
     band_select dut (.*);
 
@@ -34,12 +34,12 @@ module band_select_reset_tb;
     int                 unknowns = 0;
     logic [OUTPUTS-1:0] seen;
     string              names [OUTPUTS] = '{"gate[2]", "gate[1]", "gate[0]", "bias[2]", "bias[1]", "bias[0]",
-                                            "hold_vtune", "busy", "done"};
+                                            "hold_vtune", "busy", "done", "error"};
 
     task automatic look();
         logic [OUTPUTS-1:0] now;
 
-        now = {gate, bias, hold_vtune, busy, done};
+        now = {gate, bias, hold_vtune, busy, done, error};
         for (int i = 0; i < OUTPUTS; i++)
             if (now[OUTPUTS-1-i] !== 1'b0 && now[OUTPUTS-1-i] !== 1'b1) seen[i] = 1'b1;
     endtask

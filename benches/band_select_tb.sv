@@ -26,7 +26,7 @@ module band_select_tb;
     logic [11:0] chan_mhz = '0;
     logic        div16;
     logic [2:0]  gate, bias;
-    logic        hold_vtune, busy, done;
+    logic        hold_vtune, busy, done, error;
 
     band_select dut (.*);
 
@@ -129,7 +129,7 @@ module band_select_tb;
         samples = 0;
         #(SAMPLE_NS / 2);
         while (dut.window === 1'b1) begin
-            sum_mhz += vco.frequency_mhz(vco.code_on(), vco.tuning_v($realtime));
+            sum_mhz += vco.running_mhz($realtime);
             samples++;
             #(SAMPLE_NS);
         end
@@ -163,15 +163,23 @@ module band_select_tb;
     end
 
     // HANDSHAKE
-    // hold_vtune and busy stay high and done low for the whole search, and
-    // all three change together at its end.
-    always @(hold_vtune, busy, done) begin
+    // hold_vtune and busy stay high and done and error low for the whole
+    // search, and all four change together at its end, where a dead core
+    // raises error instead of done.
+    always @(hold_vtune, busy, done, error) begin
         #0;
-        if (rst_n === 1'b1 && searching && !(hold_vtune === 1'b1 && busy === 1'b1 && done === 1'b0)
-                && !(hold_vtune === 1'b0 && busy === 1'b0 && done === 1'b1))
-            fail($sformatf("hold_vtune %b, busy %b, done %b during a search", hold_vtune, busy, done));
+        if (rst_n === 1'b1 && searching && !(hold_vtune === 1'b1 && busy === 1'b1 && done === 1'b0 && error === 1'b0)
+                && !(hold_vtune === 1'b0 && busy === 1'b0 && done === !vco.dead && error === vco.dead))
+            fail($sformatf("hold_vtune %b, busy %b, done %b, error %b during a search", hold_vtune, busy, done,
+                           error));
         if (rst_n === 1'b1 && !searching && (hold_vtune !== 1'b0 || busy !== 1'b0))
             fail($sformatf("hold_vtune %b and busy %b while idle", hold_vtune, busy));
+    end
+
+    always @(error) begin
+        #0;
+        if (rst_n === 1'b1 && !searching)
+            fail($sformatf("error went to %b while idle", error));
     end
 
     always @(gate, bias) begin
@@ -201,9 +209,16 @@ module band_select_tb;
     endfunction
 
     task automatic check_reset(string when);
-        if (gate !== 3'b111 || bias !== 3'b000 || hold_vtune !== 1'b0 || busy !== 1'b0 || done !== 1'b0)
-            fail($sformatf("%s: gate %b, bias %b, hold_vtune %b, busy %b, done %b", when,
-                           gate, bias, hold_vtune, busy, done));
+        if (gate !== 3'b111 || bias !== 3'b000 || hold_vtune !== 1'b0 || busy !== 1'b0 || done !== 1'b0
+                || error !== 1'b0)
+            fail($sformatf("%s: gate %b, bias %b, hold_vtune %b, busy %b, done %b, error %b", when,
+                           gate, bias, hold_vtune, busy, done, error));
+    endtask
+
+    task automatic reset_after_timeout();
+        rst_n = 1'b0;
+        repeat (2) @(negedge clk_ref);
+        rst_n = 1'b1;
     endtask
 
     // Starts a search and returns once it is done, or has timed out.
@@ -218,8 +233,9 @@ module band_select_tb;
         start     = 1'b1;
         searching = 1'b1;
         repeat (2) @(negedge clk_ref);
-        if (hold_vtune !== 1'b1 || busy !== 1'b1 || done !== 1'b0)
-            fail($sformatf("two cycles after start: hold_vtune %b, busy %b, done %b", hold_vtune, busy, done));
+        if (hold_vtune !== 1'b1 || busy !== 1'b1 || done !== 1'b0 || error !== 1'b0)
+            fail($sformatf("two cycles after start: hold_vtune %b, busy %b, done %b, error %b", hold_vtune, busy,
+                           done, error));
         start = 1'b0;
     endtask
 
@@ -234,17 +250,15 @@ module band_select_tb;
         searching = 1'b0;
         if (done !== 1'b1) begin
             fail($sformatf("search for %0d MHz from %0.2f V did not finish", channel_mhz, start_v));
-            rst_n = 1'b0;
-            repeat (2) @(negedge clk_ref);
-            rst_n = 1'b1;
+            reset_after_timeout();
             return;
         end
 
         code = int'(gate);
         if (gate !== ~bias)
             fail($sformatf("done with gate %b and bias %b", gate, bias));
-        if (hold_vtune !== 1'b0 || busy !== 1'b0)
-            fail($sformatf("done with hold_vtune %b and busy %b", hold_vtune, busy));
+        if (hold_vtune !== 1'b0 || busy !== 1'b0 || error !== 1'b0)
+            fail($sformatf("done with hold_vtune %b, busy %b and error %b", hold_vtune, busy, error));
         if (!accepted(code, channel_mhz))
             fail($sformatf("search for %0d MHz from %0.2f V ended on code %0d (%0.1f MHz at %0.1f V)",
                            channel_mhz, start_v, code, vco.frequency_mhz(code, HOLD_V), HOLD_V));
@@ -252,6 +266,41 @@ module band_select_tb;
             $display("search channel=%0d start=%0.3f code=%0d windows=%0d", channel_mhz, start_v, code, windows);
 
         // The code must stay put while idle, so look before the next start.
+        repeat (32) @(posedge clk_ref);
+    endtask
+
+    // DEAD CORE
+    // The first window counts 0, so the search must stop there, put back the
+    // code it started from and raise error, which holds until the next start.
+    task automatic dead_search(int channel_mhz, string when);
+        logic [2:0] gate_before, bias_before;
+        realtime    began_ns;
+
+        gate_before = gate;
+        bias_before = bias;
+        vco.dead    = 1'b1;
+        begin_search(channel_mhz, HOLD_V);
+        began_ns = $realtime;
+        while (done !== 1'b1 && error !== 1'b1 && $realtime - began_ns < SEARCH_NS) @(posedge clk_ref);
+        #1;
+        searching = 1'b0;
+        vco.dead  = 1'b0;
+        if (done !== 1'b1 && error !== 1'b1) begin
+            fail($sformatf("search with a dead core %s did not finish", when));
+            reset_after_timeout();
+            return;
+        end
+
+        if (error !== 1'b1 || done !== 1'b0 || hold_vtune !== 1'b0 || busy !== 1'b0)
+            fail($sformatf("dead core %s ended with error %b, done %b, hold_vtune %b, busy %b", when,
+                           error, done, hold_vtune, busy));
+        if (gate !== gate_before || bias !== bias_before)
+            fail($sformatf("dead core %s left gate %b and bias %b, not gate %b and bias %b", when,
+                           gate, bias, gate_before, bias_before));
+        if (windows != 1)
+            fail($sformatf("dead core %s counted %0d windows", when, windows));
+
+        // div16 runs again while idle, and error must hold
         repeat (32) @(posedge clk_ref);
     endtask
 
@@ -274,6 +323,9 @@ module band_select_tb;
         rst_n = 1'b1;
         repeat (4) @(negedge clk_ref);
         check_reset("after reset");
+
+        // Dead core on the reset code
+        dead_search(2440, "after reset");
 
         // Requested searches
         file = $fopen(search_path, "r");
@@ -307,6 +359,10 @@ module band_select_tb;
         repeat (3) @(negedge clk_ref);
         check_reset("after a reset in a search");
         search(2440, 0.2, 1'b0);
+
+        // Dead core on a searched code, then a search that clears error
+        dead_search(2440, "after a search");
+        search(2440, 1.0, 1'b0);
 
         $display("failures = %0d", failures);
         $finish(0);

@@ -17,6 +17,7 @@ module vco_behaviour #(
     real     table_mhz [0:CODES*POINTS-1];
     bit      loaded = 1'b0;
     real     start_v = HOLD_V;  // tuning before the hold, set by the testbench for each search
+    bit      dead = 1'b0;       // set by the testbench to stop div16, as a powered-down core would
     real     held_from_v;
     realtime hold_ns;
 
@@ -93,14 +94,21 @@ module vco_behaviour #(
     endfunction
 
     // PRESCALER OUTPUT
+    function automatic real running_mhz(realtime now);
+        return dead ? 0.0 : frequency_mhz(code_on(), tuning_v(now));
+    endfunction
+
     // Each half period is taken at the frequency of its start, which the
-    // tuning moves by far less than a count over a window.
+    // tuning moves by far less than a count over a window. div16 holds its
+    // level while the core is dead, and a half period in which the core died
+    // ends without an edge.
     initial begin
         div16 = 1'b0;
         wait (loaded);
         forever begin
+            wait (!dead);
             #(8000.0 / frequency_mhz(code_on(), tuning_v($realtime)));
-            div16 = ~div16;
+            if (!dead) div16 = ~div16;
         end
     end
 

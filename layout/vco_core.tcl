@@ -320,8 +320,12 @@ set copies_half [expr {($switch_copies - 1) / 2.0 * $switch_pitch + $bar_half}]
 
 set bank_top [expr {$strap_bottom - $block_gap - ($unit_mid + $mim_plate / 2.0)}]
 set slot 0
+set units_drawn {0 0 1 0 2 0}
 foreach bit $bank_slots {
     set y [expr {$bank_top - $slot * $unit_pitch}]
+    set count [dict get $units_drawn $bit]
+    dict incr units_drawn $bit
+    set unit [expr {[lindex $bank_bits $bit] == 1 ? "xbit$bit" : "xbit$bit[string index abcd $count]"}]
     set flip [expr {$slot % 2 ? -1 : 1}]
 
     # Switch copies and their ties
@@ -403,6 +407,9 @@ foreach bit $bank_slots {
         set band_high [expr {$y + ($upper ? $sh - 0.2 : -0.25)}]
         set edge [expr {$side * $plate_inner}]
         rect m5 [expr {$edge + $side * 0.5}] $band_low [expr {$edge - $side * 2.0}] $band_high
+
+        # Named as in vco_core.spice, so that a bench can start the node settled
+        label ${unit}_sw_[expr {$side < 0 ? "p" : "n"}] c m5
         stack [expr {$edge - $side * 0.6}] $band_low [expr {$edge - $side * 1.95}] $band_high 3 5
     }
     incr slot

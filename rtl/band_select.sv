@@ -1,10 +1,11 @@
 // Counting band search for the VCO bank: picks the code whose frequency at the held tuning voltage is nearest the channel.
 module band_select #(
-    parameter int SETTLE_CYCLES = 256,  // 8 us of clk_ref for the tuning line to reach its hold value
-    parameter int WINDOW_CYCLES = 512,  // 16 us, so the div16 count is the frequency in MHz
-    parameter int BIT_DELAY     = 4,    // 125 ns between bias and gate of a bit, three rhigh time constants
-    parameter int GUARD_CYCLES  = 16,   // 500 ns for the core to settle on a new code
-    parameter int DRAIN_CYCLES  = 8     // the div16 counter has frozen by then
+    parameter int SETTLE_CYCLES   = 256,   // 8 us of clk_ref for the tuning line to reach its hold value
+    parameter int WINDOW_CYCLES   = 512,   // 16 us, so the div16 count is the frequency in MHz
+    parameter int BIT_DELAY       = 4,     // 125 ns between bias and gate of a bit, three rhigh time constants
+    parameter int GUARD_CYCLES    = 16,    // 500 ns for the core to settle on a new code
+    parameter int DRAIN_CYCLES    = 8,     // the div16 counter has frozen by then
+    parameter int COUNT_FLOOR_MHZ = 2000   // every band lies above about 2300 MHz at every corner, a dead core counts 0
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -15,7 +16,8 @@ module band_select #(
     output logic [2:0]  bias,
     output logic        hold_vtune,
     output logic        busy,
-    output logic        done
+    output logic        done,
+    output logic        error
 );
 
     typedef enum logic [2:0] {
@@ -28,9 +30,11 @@ module band_select #(
     logic [9:0]  timer;
     logic [2:0]  code;       // code under trial or being applied
     logic [2:0]  result;     // bits kept by the search so far
+    logic [2:0]  origin;     // code applied when the search started
     logic [1:0]  bit_index;
     logic        last_trial;  // the window just counted is the extra one on code 0
     logic        final_step;  // the code being applied is the answer
+    logic        dead_core;   // a window counted below the floor, so origin is being put back
     logic        switch_half;
     logic        start_seen;
 
@@ -96,7 +100,9 @@ module band_select #(
     logic [11:0] above_next, below_next;
     logic        have_above_next, have_below_next;
     logic [2:0]  nearer_code;
+    logic        too_low;
 
+    assign too_low         = count_ref < 12'(COUNT_FLOOR_MHZ);
     assign above_now       = count_ref >= chan_mhz;
     assign kept_next       = above_now && !last_trial ? code : result;
     assign above_next      = above_now ? count_ref : count_above;
@@ -115,9 +121,11 @@ module band_select #(
             timer       <= '0;
             code        <= RESET_CODE;
             result      <= '0;
+            origin      <= RESET_CODE;
             bit_index   <= '0;
             last_trial  <= 1'b0;
             final_step  <= 1'b0;
+            dead_core   <= 1'b0;
             switch_half <= 1'b0;
             start_seen  <= 1'b0;
             count_above <= '0;
@@ -130,6 +138,7 @@ module band_select #(
             hold_vtune  <= 1'b0;
             busy        <= 1'b0;
             done        <= 1'b0;
+            error       <= 1'b0;
         end else begin
             start_seen <= start;
 
@@ -139,12 +148,15 @@ module band_select #(
                         hold_vtune <= 1'b1;
                         busy       <= 1'b1;
                         done       <= 1'b0;
+                        error      <= 1'b0;
                         result     <= '0;
+                        origin     <= code;
                         bit_index  <= 2'd2;
                         have_above <= 1'b0;
                         have_below <= 1'b0;
                         last_trial <= 1'b0;
                         final_step <= 1'b0;
+                        dead_core  <= 1'b0;
                         timer      <= 10'(SETTLE_CYCLES - 1);
                         state      <= SETTLE;
                     end
@@ -178,7 +190,8 @@ module band_select #(
                         if (final_step) begin
                             hold_vtune <= 1'b0;
                             busy       <= 1'b0;
-                            done       <= 1'b1;
+                            done       <= !dead_core;
+                            error      <= dead_core;
                             state      <= IDLE;
                         end else
                             state <= GUARD;
@@ -223,7 +236,12 @@ module band_select #(
                     switch_half <= 1'b0;
                     state       <= SWITCH;
 
-                    if (!last_trial && bit_index != 2'd0) begin
+                    if (too_low) begin
+                        // dead core, back to the starting code
+                        code       <= origin;
+                        dead_core  <= 1'b1;
+                        final_step <= 1'b1;
+                    end else if (!last_trial && bit_index != 2'd0) begin
                         code      <= kept_next | (3'b001 << (bit_index - 2'd1));
                         bit_index <= bit_index - 2'd1;
                     end else if (!have_above_next && !last_trial) begin

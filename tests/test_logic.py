@@ -120,11 +120,25 @@ def test_planted_fault_is_caught(tmp_path):
     table = write_linear_table(tmp_path / "table.txt")
     _, failures, messages = logic.run_search_bench(table, [(2430, 1.0), (2453, 0.2)], tmp_path / "run",
                                                    rtl=copy / "rtl" / "band_select.sv")
-    # The bench's own search after a reset, at 2440 MHz, fails as well
-    assert failures == 3
+    # The bench's own searches at 2440 MHz, after a reset and after a dead core, fail as well
+    assert failures == 4
     assert all("ended on code" in message for message in messages)
     assert any("2430 MHz from 1.00 V ended on code 3" in message for message in messages)
     assert any("2453 MHz from 0.20 V ended on code 4" in message for message in messages)
+
+
+def test_dead_core_ending_on_code_0_is_caught(tmp_path):
+    # Without the floor a dead core runs four windows of count 0 and ends on code 0 with done
+    source = logic.RTL.read_text()
+    floor = "count_ref < 12'(COUNT_FLOOR_MHZ)"
+    assert source.count(floor) == 1
+    rtl = tmp_path / "band_select.sv"
+    rtl.write_text(source.replace(floor, "1'b0"))
+    table = write_linear_table(tmp_path / "table.txt")
+    _, failures, messages = logic.run_search_bench(table, [(2430, 1.0)], tmp_path / "run", rtl=rtl)
+    assert failures > 0
+    assert any("dead core after reset ended with error 0, done 1" in message for message in messages)
+    assert any("dead core after a search left gate 000" in message for message in messages)
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):
