@@ -35,9 +35,19 @@ stay inverted while the node sits near its resting rail.} 500 380 0 0 0.2 0.2 {}
 T {Wire estimates: 1 fF on x and y,
 1.5 fF on qb, 2 fF on q (the run to
 the next stage).} 1460 300 0 0 0.2 0.2 {}
+T {M14 (0.3/0.13) holds qb at vdd while en is
+low and the clock is held low. x then sits low,
+y high, q low and the next stage's clock low,
+so every switching gate is at a rail. stack1
+and stack2 are left between off devices, which
+is harmless because they drive only the MOS
+capacitors. M14 only has to hold qb against
+leakage, so it is kept small, and its drain
+adds well under 1 fF to qb.} 1760 180 0 0 0.2 0.2 {}
 C {iopin.sym} -100 -140 0 0 {name=p1 lab=clk}
 C {iopin.sym} -100 -110 0 0 {name=p2 lab=q}
 C {iopin.sym} -100 -80 0 0 {name=p3 lab=qb}
+C {iopin.sym} -100 -170 0 0 {name=p66 lab=en}
 C {iopin.sym} -100 -50 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -100 -20 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 -100 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -143,3 +153,10 @@ C {lab_pin.sym} 280 -130 0 0 {name=p62 lab=vss}
 C {lab_pin.sym} 240 -100 0 0 {name=p63 lab=stack1}
 C {lab_pin.sym} 280 -70 0 0 {name=p64 lab=vss}
 C {lab_pin.sym} 280 -100 0 1 {name=p65 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -100 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.10p ad=0.10p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1820 -130 0 0 {name=p67 lab=vdd}
+C {lab_pin.sym} 1780 -100 0 0 {name=p68 lab=en}
+C {lab_pin.sym} 1820 -70 0 0 {name=p69 lab=qb}
+C {lab_pin.sym} 1820 -100 0 1 {name=p70 lab=vdd}

@@ -30,6 +30,22 @@ two of the input's fingers), a 1:4 mirror near
 55 uA and 0.47 V at tt. The feed current sets
 how fast both MIMs charge after the ramp.} 1180 80 0 0 0.2 0.2 {}
 T {Wire loads, estimated} 1500 -80 0 0 0.2 0.2 {}
+T {8/0.13 (ng 2) header on the 13 kohm feed,
+gate at en_b. 15 mV drop at ss_hot, which
+lowers the bias by about 1 mV, and 25 nA
+of leakage when off at ff_hot. It conducts
+only once vdd passes its threshold, so after
+a supply ramp the bias settles up to 1.3 ns
+later (ss_hot).} 2260 60 0 0 0.2 0.2 {}
+T {1/0.13 pulls bias, and through the 10 kohm
+feeds both input gates, to vss while en is low.
+The gates themselves get no switch, so their
+capacitance is unchanged.} 2260 220 0 0 0.2 0.2 {}
+T {Local inverter, so the switches see vdd
+levels whatever drives en. The 2 um NMOS
+takes en_b low early in a supply ramp, where
+coupling from vdd held the header off for
+another 0.4 ns at ss_hot.} 2260 340 0 0 0.2 0.2 {}
 C {iopin.sym} -100 -180 0 0 {name=p1 lab=tp}
 C {iopin.sym} -100 -150 0 0 {name=p2 lab=tn}
 C {iopin.sym} -100 -120 0 0 {name=p3 lab=lo_p}
@@ -78,7 +94,7 @@ C {sg13g2_pr/rhigh.sym} 1000 0 0 0 {name=R2 w=0.5e-6 l=3e-6 model=rhigh body=vss
 C {lab_pin.sym} 1000 -30 0 0 {name=p29 lab=gate_n}
 C {lab_pin.sym} 1000 30 0 0 {name=p30 lab=bias}
 C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=R3 w=0.5e-6 l=4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 -30 0 0 {name=p31 lab=vdd}
+C {lab_pin.sym} 1200 -30 0 0 {name=p31 lab=bias_head}
 C {lab_pin.sym} 1200 30 0 0 {name=p32 lab=bias}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 0 0 0 {name=M5 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -114,3 +130,31 @@ C {lab_pin.sym} 2060 30 0 0 {name=p52 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2140 0 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2140 -30 0 0 {name=p53 lab=bias}
 C {lab_pin.sym} 2140 30 0 0 {name=p54 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=M6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+C {lab_pin.sym} 2320 -30 0 0 {name=p56 lab=vdd}
+C {lab_pin.sym} 2280 0 0 0 {name=p57 lab=en_b}
+C {lab_pin.sym} 2320 30 0 0 {name=p58 lab=bias_head}
+C {lab_pin.sym} 2320 0 0 1 {name=p59 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 0 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2460 -30 0 0 {name=p60 lab=bias}
+C {lab_pin.sym} 2420 0 0 0 {name=p61 lab=en_b}
+C {lab_pin.sym} 2460 30 0 0 {name=p62 lab=vss}
+C {lab_pin.sym} 2460 0 0 1 {name=p63 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -50 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2620 -80 0 0 {name=p64 lab=vdd}
+C {lab_pin.sym} 2580 -50 0 0 {name=p65 lab=en}
+C {lab_pin.sym} 2620 -20 0 0 {name=p66 lab=en_b}
+C {lab_pin.sym} 2620 -50 0 1 {name=p67 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 50 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 2620 20 0 0 {name=p68 lab=en_b}
+C {lab_pin.sym} 2580 50 0 0 {name=p69 lab=en}
+C {lab_pin.sym} 2620 80 0 0 {name=p70 lab=vss}
+C {lab_pin.sym} 2620 50 0 1 {name=p71 lab=vss}

@@ -28,15 +28,21 @@ pull the first stage's inner nodes
 more than 0.3 V below ground at ff_cold.} 1040 180 0 0 0.2 0.2 {}
 T {Wire estimates: 4 fF on in (the run from
 the buffer), 2 fF on gate and out, 1.5 fF on mid.} 1040 300 0 0 0.2 0.2 {}
+T {8/0.13 (ng 2) header on the divider, gate
+at en_b. It drops about 5 mV, which lowers
+the gate bias by 2.6 mV at ss_cold. Off, it
+leaves R2 to hold gate at vss, so mid is high
+and out (the first stage's clock) is low.} 1460 180 0 0 0.2 0.2 {}
 C {iopin.sym} -100 -140 0 0 {name=p1 lab=in}
 C {iopin.sym} -100 -110 0 0 {name=p2 lab=out}
+C {iopin.sym} -100 -170 0 0 {name=p35 lab=en_b}
 C {iopin.sym} -100 -80 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -100 -50 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 40 0 0 0 {name=C1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 40 -30 0 0 {name=p5 lab=in}
 C {lab_pin.sym} 40 30 0 0 {name=p6 lab=gate}
 C {sg13g2_pr/rhigh.sym} 280 -100 0 0 {name=R1 w=0.5e-6 l=6.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 280 -130 0 0 {name=p7 lab=vdd}
+C {lab_pin.sym} 280 -130 0 0 {name=p7 lab=divider_head}
 C {lab_pin.sym} 280 -70 0 0 {name=p8 lab=gate}
 C {sg13g2_pr/rhigh.sym} 280 100 0 0 {name=R2 w=0.5e-6 l=6.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 280 70 0 0 {name=p9 lab=gate}
@@ -81,3 +87,10 @@ C {lab_pin.sym} 840 30 0 0 {name=p32 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1240 0 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1240 -30 0 0 {name=p33 lab=out}
 C {lab_pin.sym} 1240 30 0 0 {name=p34 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=M5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+C {lab_pin.sym} 1520 -130 0 0 {name=p36 lab=vdd}
+C {lab_pin.sym} 1480 -100 0 0 {name=p37 lab=en_b}
+C {lab_pin.sym} 1520 -70 0 0 {name=p38 lab=divider_head}
+C {lab_pin.sym} 1520 -100 0 1 {name=p39 lab=vdd}
