@@ -1,10 +1,8 @@
 vigtank band: both tuning ends of one band code and the next band's top
-.param code=0 step=0 vt=0.2 ramp=2n
+.param code=0 step=0 vt=0.2 rest=0 ramp=2n
 .include drivers.inc
+.include settled.inc
 
-* Only settled figures are read here, so the supply rises in 2 ns and the
-* tank starts from 0.6 V differential. The startup bench covers the ramp.
-.ic v(xvco.tp)=0.3 v(xvco.tn)=-0.3
 * Trapezoidal: at a 5 ps step gear read the running core 0.11 to 0.16 % slow
 * and trapezoidal 0.03 to 0.05 % (doc/runs/integration.txt).
 .option method=trap reltol=1e-4 vntol=1n
@@ -15,20 +13,20 @@ set wr_vecnames
 
 * THIS BAND AT 0.2 V AND 1.0 V, NEXT BAND AT 0.2 V
 save v(xvco.tp) v(xvco.tn) v(lo_p) v(lo_n) v(div16) v(vtune) i(vsup)
-tran 5p 75n 0 5p uic
+tran 5p 30n 0 5p
 wrdata top.txt v(xvco.tp) v(xvco.tn) v(lo_p) v(lo_n) v(div16) v(vtune) i(vsup)
 
 alterparam vt=1.0
 reset
 save v(xvco.tp) v(xvco.tn) v(lo_p) v(lo_n) v(div16) v(vtune) i(vsup)
-tran 5p 75n 0 5p uic
+tran 5p 30n 0 5p
 wrdata bottom.txt v(xvco.tp) v(xvco.tn) v(lo_p) v(lo_n) v(div16) v(vtune) i(vsup)
 
 alterparam vt=0.2
 alterparam step=1
 reset
 save v(xvco.tp) v(xvco.tn) v(div16) i(vsup)
-tran 5p 75n 0 5p uic
+tran 5p 30n 0 5p
 wrdata next.txt v(xvco.tp) v(xvco.tn) v(div16) i(vsup)
 .endc
 .end

@@ -4,7 +4,7 @@ vigtank budget: supply of each block in steady oscillation, each block on its ow
 .include ../spice/vco_prescaler.spice
 .include ../spice/mixer_load.spice
 
-.param code=0 step=0 vt=0.6
+.param code=0 step=0 vt=0.6 rest=1
 .include controls.inc
 
 * SUPPLIES, 10 NS RAMPS

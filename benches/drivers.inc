@@ -3,7 +3,7 @@
 .include controls.inc
 
 * SUPPLY, RAMP SET BY THE DECK
-vsup vsrc 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vsup vsrc 0 dc {vdd} pwl(0 {(1-rest)*vdd} {ramp} {vdd})
 rsup vsrc vdd 0.1
 
 * VCO AND ITS LOADS, ENABLE TIED HIGH

@@ -3,11 +3,11 @@ vigtank filter: admittance at the common-source node, averaged over instants of 
 .include ../build/netlist/vco_buffer.spice
 .include ../spice/mixer_load.spice
 
-.param code=0 step=0 vt=0.6
+.param code=0 step=0 vt=0.6 rest=0
 .include controls.inc
 
-* SUPPLY, 10 NS RAMP
-vsup vsrc 0 dc {vdd} pwl(0 0 10n {vdd})
+* SUPPLY
+vsup vsrc 0 dc {vdd}
 rsup vsrc vdd 0.1
 
 * OSCILLATOR AND BUFFER
@@ -18,20 +18,41 @@ xbuf tp tn lo_p lo_n vdd vdd 0 vco_buffer
 xmix lo_p lo_n vdd mixer_load
 
 * STATE HOLDERS
-* 1 H passes under 30 nA in the transient and is open in the AC runs, so
-* these sources set only the operating point of each instant.
+* 1 H is open in the AC runs, so these sources set only the operating point
+* of each instant. Switches keep them out of the transient, which starts
+* from the running core's operating point.
 vhold_p hold_p 0 dc 0
-lhold_p hold_p tp 1
+lhold_p hold_p held_p 1
+shold_p held_p tp holding 0 holder
 vhold_n hold_n 0 dc 0
-lhold_n hold_n tn 1
+lhold_n hold_n held_n 1
+shold_n held_n tn holding 0 holder
 vhold_cs hold_cs 0 dc {vdd}
-lhold_cs hold_cs cs 1
+lhold_cs hold_cs held_cs 1
+shold_cs held_cs cs holding 0 holder
+vholding holding 0 dc 0
+.model holder sw vt=0.5 vh=0 ron=1m roff=1e13
 
 * TEST CURRENT INTO CS
 iprobe 0 probe dc 0 ac 1
 vmeter probe cs dc 0
 
-.ic v(tp)=0.5m v(tn)=-0.5m
+* SETTLED START
+* From the operating point with the slow nodes held at their running values,
+* then a 1 pC kick.
+.ic v(vdd)={vdd} v(vtune)={vt}
+.ic v(gate0)={b0*vdd} v(gate1)={b1*vdd} v(gate2)={b2*vdd}
+.ic v(bias0)={(1-b0)*vdd} v(bias1)={(1-b1)*vdd} v(bias2)={(1-b2)*vdd}
+.ic v(xosc.xcore.xbit0_sw_p)={(1-b0)*vdd} v(xosc.xcore.xbit0_sw_n)={(1-b0)*vdd}
+.ic v(xosc.xcore.xbit1a_sw_p)={(1-b1)*vdd} v(xosc.xcore.xbit1a_sw_n)={(1-b1)*vdd}
+.ic v(xosc.xcore.xbit1b_sw_p)={(1-b1)*vdd} v(xosc.xcore.xbit1b_sw_n)={(1-b1)*vdd}
+.ic v(xosc.xcore.xbit2a_sw_p)={(1-b2)*vdd} v(xosc.xcore.xbit2a_sw_n)={(1-b2)*vdd}
+.ic v(xosc.xcore.xbit2b_sw_p)={(1-b2)*vdd} v(xosc.xcore.xbit2b_sw_n)={(1-b2)*vdd}
+.ic v(xosc.xcore.xbit2c_sw_p)={(1-b2)*vdd} v(xosc.xcore.xbit2c_sw_n)={(1-b2)*vdd}
+.ic v(xosc.xcore.xbit2d_sw_p)={(1-b2)*vdd} v(xosc.xcore.xbit2d_sw_n)={(1-b2)*vdd}
+.ic v(xosc.xsupply.xfeed.timer)={vdd} v(xosc.xsupply.xfeed.assist_g)={vdd}
+ikick tn tp pwl(0 0 20p 10m 120p 10m 140p 0)
+.option rshunt=1e12
 .option method=gear reltol=1e-4 vntol=1n
 
 .control
@@ -40,15 +61,15 @@ set wr_vecnames
 save v(tp) v(tn) v(cs) v(vdd) i(vmeter) i(l.xosc.xsupply.xfilter.l_f)
 
 * RUNNING CORE
-tran 5p 80n 0 5p uic
+tran 5p 30n 0 5p
 wrdata running.txt v(tp) v(tn) v(cs) v(vdd)
-meas tran top_p max v(tp) from=60n to=80n
-meas tran bottom_p min v(tp) from=60n to=80n
-meas tran mean_p avg v(tp) from=60n to=80n
-meas tran top_n max v(tn) from=60n to=80n
-meas tran bottom_n min v(tn) from=60n to=80n
-meas tran mean_n avg v(tn) from=60n to=80n
-meas tran mean_cs avg v(cs) from=60n to=80n
+meas tran top_p max v(tp) from=10n to=30n
+meas tran bottom_p min v(tp) from=10n to=30n
+meas tran mean_p avg v(tp) from=10n to=30n
+meas tran top_n max v(tn) from=10n to=30n
+meas tran bottom_n min v(tn) from=10n to=30n
+meas tran mean_n avg v(tn) from=10n to=30n
+meas tran mean_cs avg v(cs) from=10n to=30n
 
 * INSTANTS OF THE CYCLE
 * tp and tn follow +-A cos(theta) about their means with cs at its running
@@ -63,6 +84,7 @@ set mean_p = "$&mean_p"
 set mean_n = "$&mean_n"
 set mean_cs = "$&mean_cs"
 alter vhold_cs dc = $mean_cs
+alter vholding dc = 1
 setplot const
 let count = 8
 let k = 0

@@ -3,7 +3,7 @@ vigtank filter_effect: tank amplitude, core supply and the pair's 2f0 current, w
 .include ../build/netlist/vco_buffer.spice
 .include ../spice/mixer_load.spice
 
-.param code=0 step=0 vt=0.6 bypassed=0
+.param code=0 step=0 vt=0.6 bypassed=0 rest=1
 .include controls.inc
 
 * SUPPLIES, 10 NS RAMPS

@@ -1,11 +1,8 @@
 vigtank plan: this band and the next at tuning 0.6 V, where the band search holds the tuning line
-.param code=0 step=0 vt=0.6 ramp=2n
+.param code=0 step=0 vt=0.6 rest=0 ramp=2n
 .include drivers.inc
+.include settled.inc
 
-* Only the settled frequency is read here, so the supply rises in 2 ns and
-* the tank starts from 0.6 V differential, which shortens the run.
-
-.ic v(xvco.tp)=0.3 v(xvco.tn)=-0.3
 * Trapezoidal: at a 5 ps step gear read the running core 0.11 to 0.16 % slow
 * and trapezoidal 0.03 to 0.05 % (doc/runs/integration.txt).
 .option method=trap reltol=1e-4 vntol=1n
@@ -16,13 +13,13 @@ set wr_vecnames
 
 * THIS BAND, THEN THE NEXT
 save v(xvco.tp) v(xvco.tn)
-tran 5p 60n 0 5p uic
+tran 5p 30n 0 5p
 wrdata this.txt v(xvco.tp) v(xvco.tn)
 
 alterparam step=1
 reset
 save v(xvco.tp) v(xvco.tn)
-tran 5p 60n 0 5p uic
+tran 5p 30n 0 5p
 wrdata next.txt v(xvco.tp) v(xvco.tn)
 .endc
 .end

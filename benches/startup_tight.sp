@@ -1,5 +1,5 @@
 vigtank startup_tight: the startup bench with reltol and vntol ten times tighter
-.param code=0 step=0 vt=0.6 ramp=10n
+.param code=0 step=0 vt=0.6 ramp=10n rest=1
 .include drivers.inc
 
 * The seed is set at t = 0, before the supply ramp, and decays while the pair

@@ -3,9 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from vigtank.measure import (Device, MeasureError, NotOscillating, amplitude, channel_step, crossings,
+from vigtank.measure import (Device, MeasureError, NotOscillating, Unsettled, amplitude, channel_step, crossings,
                              divide_ratio, envelope, frequency, imbalance_pct, mean_power,
-                             peak_to_peak, stress, t90, worst)
+                             peak_to_peak, settled, stress, t90, worst)
 
 F0 = 2.4e9
 PERIOD = 1 / F0
@@ -83,8 +83,9 @@ def test_divide_ratio_of_sixteen():
     t = grid(60e-9)
     fast = np.tanh(8 * sine(t))
     slow = 1.2 * (np.tanh(8 * sine(t, frequency=F0 / 16)) + 1) / 2
-    assert divide_ratio(t, fast, slow, 5e-9) == pytest.approx(16, rel=1e-4)
-    assert divide_ratio(t, slow, fast, 5e-9) == pytest.approx(1 / 16, rel=1e-4)
+    assert divide_ratio(t, fast, slow, 5e-9) == 16
+    with pytest.raises(MeasureError, match="output periods"):
+        divide_ratio(t, fast, slow, 52e-9)
 
 
 def test_mean_power_of_supplying_source():
@@ -257,3 +258,38 @@ def test_channel_step_refuses_swapped_bands_and_bad_values():
         channel_step(2450.0, 2418.0, 2480.0, 2402.0)
     with pytest.raises(MeasureError):
         channel_step(float("nan"), 2418.0, 2402.0, 2480.0)
+
+
+# DRIFT TEST
+
+def test_settled_passes_a_steady_oscillation():
+    t = grid(20e-9)
+    f, a = settled(t, sine(t, amplitude=0.9), 4e-9)
+    assert f == pytest.approx(F0, rel=1e-4)
+    assert a == pytest.approx(0.9, rel=0.01)
+
+
+def test_settled_voids_a_falling_band():
+    # 2 MHz of chirp across the window, as a bank node draining through its rhigh gives
+    t = grid(20e-9)
+    chirp = F0 * t + 0.5 * 2e6 / 16e-9 * (t - 4e-9).clip(0) ** 2
+    with pytest.raises(Unsettled, match="frequency moves"):
+        settled(t, np.sin(2 * np.pi * chirp), 4e-9)
+
+
+def test_settled_voids_a_growing_amplitude():
+    t = grid(20e-9)
+    with pytest.raises(Unsettled, match="amplitude moves"):
+        settled(t, sine(t) * (1 + 0.05 * t / 20e-9), 4e-9)
+
+
+def test_settled_fails_on_a_garbled_or_short_waveform():
+    t = grid(20e-9)
+    v = sine(t)
+    v[len(v) // 2] = np.nan
+    with pytest.raises(MeasureError):
+        settled(t, v, 4e-9)
+    with pytest.raises(MeasureError):
+        settled(t, sine(t), 19.5e-9)
+    with pytest.raises(MeasureError):
+        settled(t, np.zeros_like(t), 4e-9)

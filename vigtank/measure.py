@@ -13,6 +13,10 @@ class NotOscillating(MeasureError):
     pass
 
 
+class Unsettled(MeasureError):
+    pass
+
+
 # SIGNAL CHECKS
 
 def _signal(t, v):
@@ -88,6 +92,28 @@ def amplitude(t, v, start, stop=None):
     return float(np.mean(swings))
 
 
+# A steady figure is void when its window's two halves differ by more than this
+SETTLED_FREQUENCY_HZ = 0.5e6
+SETTLED_AMPLITUDE = 0.01
+
+
+def settled(t, v, start, stop=None):
+    """Frequency and amplitude over a window, raising Unsettled if they still move between its halves."""
+    t, v = _window(t, v, start, stop)
+    start, stop = t[0], t[-1]
+    middle = (start + stop) / 2
+    whole = frequency(t, v, start, stop), amplitude(t, v, start, stop)
+    (f_early, a_early), (f_late, a_late) = ((frequency(t, v, first, last), amplitude(t, v, first, last))
+                                            for first, last in ((start, middle), (middle, stop)))
+    if abs(f_late - f_early) > SETTLED_FREQUENCY_HZ:
+        raise Unsettled(f"the frequency moves from {f_early / 1e6:.2f} to {f_late / 1e6:.2f} MHz "
+                        f"between the halves of {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    if abs(a_late - a_early) > SETTLED_AMPLITUDE * whole[1]:
+        raise Unsettled(f"the amplitude moves from {a_early * 1e3:.1f} to {a_late * 1e3:.1f} mV "
+                        f"between the halves of {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    return whole
+
+
 def envelope(t, v):
     t, v = _signal(t, v)
     positive = v >= 0
@@ -116,7 +142,15 @@ def t90(t, v, final_start, final_stop=None, least_final=0.6, fraction=0.9):
 # DERIVED FIGURES
 
 def divide_ratio(t, v_in, v_out, start, stop=None):
-    return frequency(t, v_in, start, stop) / frequency(t, v_out, start, stop)
+    """Input periods per output period, counted between the first and last output edges in the window."""
+    time, fast = _window(t, v_in, start, stop)
+    _, slow = _window(t, v_out, start, stop)
+    fast_edges = _rising_edges(time, fast)
+    slow_edges = _rising_edges(time, slow)
+    if slow_edges.size < 3:
+        raise MeasureError(f"only {max(slow_edges.size - 1, 0)} whole output periods in the window, 2 needed")
+    inside = np.count_nonzero((fast_edges >= slow_edges[0]) & (fast_edges < slow_edges[-1]))
+    return inside / (slow_edges.size - 1)
 
 
 def mean_power(t, i_source, volts, start, stop=None):

@@ -8,8 +8,8 @@ import numpy as np
 
 from . import measure, netlist, waveform
 
-SETTLED = 55e-9  # after the 10 ns supply ramp the core needs up to 45 ns at ss_hot to reach full swing
-KICKED = 40e-9  # the band and plan decks start from a 0.6 V kick on a 2 ns supply ramp
+READ = 20e-9  # the steady decks start settled, and each figure is read over the last 20 ns of its run
+DIVIDER_READ = 25e-9  # div16 needs two whole periods
 TUNING_SPAN = 0.8  # 0.2 V to 1.0 V
 
 
@@ -30,28 +30,43 @@ def tank(table):
     return table["time"], table["v(xvco.tp)"] - table["v(xvco.tn)"]
 
 
+def read_start(time, length=READ):
+    return time[-1] - length
+
+
+def settled(time, differential):
+    """Frequency and amplitude at the end of a steady run, void while they still move."""
+    return measure.settled(time, differential, read_start(time))
+
+
 def band(folder):
     code = int(setting("code"))
     vdd = setting("vdd")
     runs = {name: waveform.read_table(folder / f"{name}.txt") for name in ("top", "bottom", "next")}
 
-    frequency = {name: measure.frequency(*tank(table), KICKED) for name, table in runs.items()}
+    frequency = {}
+    amplitudes = []
+    for name, table in runs.items():
+        frequency[name], amplitude = settled(*tank(table))
+        if name != "next":
+            amplitudes.append(amplitude)
     figure("f_top_mhz", frequency["top"] / 1e6)
     figure("f_bot_mhz", frequency["bottom"] / 1e6)
     figure("kvco_mhz_v", (frequency["top"] - frequency["bottom"]) / 1e6 / TUNING_SPAN)
     if code < 7:
         figure("overlap_mhz", (frequency["next"] - frequency["bottom"]) / 1e6)
 
-    amplitudes = [measure.amplitude(*tank(runs[name]), KICKED) for name in ("top", "bottom")]
     figure("amp_mv", min(amplitudes) * 1e3)
 
     for name in ("top", "bottom"):
         table = runs[name]
         time, differential = tank(table)
-        figure("div_ratio", measure.divide_ratio(time, differential, table["v(div16)"], KICKED))
-        figure("power_mw", measure.mean_power(time, table["i(vsup)"], vdd, KICKED) * 1e3)
-        figure("lo_mv", min(measure.amplitude(time, table[node] - vdd, KICKED) for node in ("v(lo_p)", "v(lo_n)")) * 1e3)
-        figure("vtune_ripple_mv", measure.peak_to_peak(time, table["v(vtune)"], KICKED) * 1e3)
+        start = read_start(time)
+        divider_start = read_start(time, DIVIDER_READ)
+        figure("div_ratio", measure.divide_ratio(time, differential, table["v(div16)"], divider_start))
+        figure("power_mw", measure.mean_power(time, table["i(vsup)"], vdd, start) * 1e3)
+        figure("lo_mv", min(measure.amplitude(time, table[node] - vdd, start) for node in ("v(lo_p)", "v(lo_n)")) * 1e3)
+        figure("vtune_ripple_mv", measure.peak_to_peak(time, table["v(vtune)"], start) * 1e3)
 
 
 CHANNELS_MHZ = (2402.0, 2480.0)
@@ -59,10 +74,10 @@ CHANNELS_MHZ = (2402.0, 2480.0)
 
 def plan(folder):
     code = int(setting("code"))
-    this = measure.frequency(*tank(waveform.read_table(folder / "this.txt")), KICKED) / 1e6
+    this = settled(*tank(waveform.read_table(folder / "this.txt")))[0] / 1e6
     figure("f_mid_mhz", this)
     if code < 7:
-        following = measure.frequency(*tank(waveform.read_table(folder / "next.txt")), KICKED) / 1e6
+        following = settled(*tank(waveform.read_table(folder / "next.txt")))[0] / 1e6
         step = this - following
         figure("step_mhz", step)
         figure("channel_step_mhz", measure.channel_step(this, following, *CHANNELS_MHZ))
@@ -77,16 +92,10 @@ SEARCH_FROM_F0 = 1.1
 
 def steady(time, differential):
     """Amplitude and frequency over the last window of a transient, voided unless the core runs settled."""
-    start = time[-1] - STEADY_WINDOW
-    middle = time[-1] - STEADY_WINDOW / 2
-    amplitude = measure.amplitude(time, differential, start)
+    frequency, amplitude = measure.settled(time, differential, time[-1] - STEADY_WINDOW)
     if amplitude < 0.6:
         raise measure.NotOscillating(f"the core swings {amplitude * 1e3:.0f} mV, so it is not running")
-    early, late = (measure.amplitude(time, differential, first, last)
-                   for first, last in ((start, middle), (middle, time[-1])))
-    if abs(late - early) > 0.02 * amplitude:
-        raise measure.MeasureError(f"the amplitude still moves from {early * 1e3:.0f} to {late * 1e3:.0f} mV")
-    return amplitude, measure.frequency(time, differential, start)
+    return amplitude, frequency
 
 
 def running_state(folder):
@@ -219,16 +228,16 @@ def imbalance(folder):
     table = waveform.read_table(folder / "imbalance.txt")
     time = table["time"]
     differential = table["v(xvco.tp)"] - table["v(xvco.tn)"]
-    figure("amp_mv", measure.amplitude(time, differential, SETTLED) * 1e3)
-    figure("imbalance_pct", measure.imbalance_pct(time, table["v(xvco.tp)"], table["v(xvco.tn)"], SETTLED))
+    figure("amp_mv", settled(time, differential)[1] * 1e3)
+    figure("imbalance_pct", measure.imbalance_pct(time, table["v(xvco.tp)"], table["v(xvco.tn)"], read_start(time)))
 
 
 def core(folder):
     table = waveform.read_table(folder / "core.txt")
     time = table["time"]
-    differential = table["v(tp)"] - table["v(tn)"]
-    figure("f_mhz", measure.frequency(time, differential, SETTLED) / 1e6)
-    figure("amp_mv", measure.amplitude(time, differential, SETTLED) * 1e3)
+    frequency, amplitude = settled(time, table["v(tp)"] - table["v(tn)"])
+    figure("f_mhz", frequency / 1e6)
+    figure("amp_mv", amplitude * 1e3)
 
 
 BENCHES = {"core": core, "band": band, "plan": plan, "filter": filter_resonance, "filter_effect": filter_effect,
