@@ -1,9 +1,10 @@
-vigtank ratings: device voltages and junctions over start-up and a bank bit change
+vigtank ratings: device voltages and junctions over an assisted start-up, a bank bit change and a short power-down
 .include ../spice/vco.spice
 .include ../spice/mixer_load.spice
 
 .param code=0 step=0 vt=0.6
 .param tswitch=60n
+.param toff=180n ton=200n
 .param band={min(code+step, 7)}
 .param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)} b2={floor(band/4)}
 
@@ -32,7 +33,14 @@ rb0 b0src bias0 1k
 rb1 b1src bias1 1k
 rb2 b2src bias2 1k
 
-xvco vdd 0 vdd vtune gate0 gate1 gate2 bias0 bias1 bias2 lo_p lo_n div16 vco
+* ENABLE, FROM LOGIC OUTPUT
+* en follows the supply up, so the assist acts on the ramp. Once the bit
+* change is over it falls for 20 ns, which re-arms the timer, and the
+* restart is assisted again.
+ven ensrc 0 dc {vdd} pwl(0 0 10n {vdd} {toff} {vdd} {toff+0.1n} 0 {ton} 0 {ton+0.1n} {vdd})
+ren ensrc en 1k
+
+xvco vdd 0 en vtune gate0 gate1 gate2 bias0 bias1 bias2 lo_p lo_n div16 vco
 xmix lo_p lo_n vdd mixer_load
 xdivload div16 0 cparasitic c=20f
 
@@ -42,7 +50,7 @@ xdivload div16 0 cparasitic c=20f
 
 .control
 save all
-tran 5p 220n 0 5p uic
+tran 5p 250n 0 5p uic
 write ratings.raw
 .endc
 .end

@@ -239,3 +239,21 @@ Figures are from the schematic unless said otherwise.
 - Symptom: after attempt 1 a drive still took about 10 s, 4 of them in each model run and 20 in each landing run.
 - Fix: the drive rises from 0.7 V in place of 0.4 V, over 40 ns in place of 57 ns. The lowest running amplitude at the five corners is 1.09 V (`doc/runs/model_curves.txt`), and the fit near it reaches down to 0.84 V. At tt, ss_hot and ff_hot, code 7 at 0.6 V the model moved by 0.15, 0.14 and 0.22 MHz (`doc/runs/integration.txt`); at ss_hot and ss_cold, code 7 model_agrees moved from 0.043 to 0.048 % and from 0.037 to 0.039 %, and the bench took 61 s in place of 77 s.
 - Result of the three: `bash .ci/run` on a clean clone of eab9e43 took 47 minutes on 8 cores, with landing at 190 to 211 s a run and the faults at 6 minutes. The rows' runs alone add up to 3.8 hours of one core, which fill 28 minutes of 8 cores, so the aim of 30 minutes stays unmet and listed in `signoff/pending`. The crossing rows moved with attempt 2 and stay missed: cover_low 2433.3 MHz, cover_high 2479.6 MHz, edge_bottom 2482.6 MHz, edge_top 2450.2 MHz and channel_step 39.0 MHz.
+
+## Steady decks read before the bank settled
+
+- Symptom: band read 2398.1 MHz at ss_hot, code 7, 0.2 V in its 40 to 75 ns window, where a 250 ns run settles at 2387.8 MHz; plan read code 7 at ss_cold 2411.0 MHz against the model's 2391.5 MHz.
+- Cause: the decks started from rest on a 2 ns ramp with a kick, so the on bits' switch nodes were pumped about 0.16 V high and drained through 33 kohm with about 30 ns. The read window caught the band still falling.
+- Fix: the steady decks start from the operating point with the supply and controls at level and a 1 pC kick, and every figure passes `measure.settled` (frequency within 0.5 MHz and amplitude within 1 % between the halves of the last 20 ns) or is void. Runs are 30 ns in place of 60 to 80 ns.
+
+## Settled start by uic
+
+- Symptom: with uic and .ic on the slow nodes, band at ss_hot, code 7, 0.2 V fell from 2401.9 to 2325.2 MHz over 60 ns, and at 1.0 V the run stopped at 0.2 ps with a time step too small on vtune.
+- Cause: uic sets the named nodes but leaves the inner nodes of each cap_cmim at 0 V, so the MIMs on vtune, on the switch nodes and on the assist's timer pulled their nodes back at t = 0. The timer then started empty and the assist stayed on.
+- Fix: no uic. The operating point is solved with the slow nodes held by .ic. It did not converge with the tank held apart by .ic (gmin, source stepping and the transient operating point all failed), nor at ss_cold, code 6 with the prescaler's dynamic nodes free. A 1 pC current kick in place of the held tank, and `rshunt` of 1 Tohm, which gives those nodes a DC path, made it converge at every case tried.
+
+## filter void under the drift test
+
+- Symptom: filter at ss_hot, code 7 moved from 2298.98 to 2296.83 MHz between the halves of its 60 to 80 ns window, so the drift test voided it.
+- Cause: its transient started from rest with uic, because the 1 H holders that fix each instant's operating point would otherwise carry the operating point's current into the transient.
+- Fix: switches (1 mohm on, 10 Tohm off) keep the holders out of the transient, which then starts settled as the other steady decks do, and close for the instants' operating points. The run is 30 ns, and the row reads 3.22 GHz there, inside the range recorded before.
