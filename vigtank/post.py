@@ -179,14 +179,6 @@ def filter_effect(folder):
     figure("cs_mean_v", measure.mean(time, table["v(cs)"], start))
 
 
-def startup(folder):
-    table = waveform.read_table(folder / "startup.txt")
-    time, differential = tank(table)
-    final_start = time[-1] - 20e-9
-    figure("amp_final_mv", measure.amplitude(time, differential, final_start) * 1e3)
-    figure("t90_ns", measure.t90(time, differential, final_start) * 1e9)
-
-
 def ratings(folder):
     vectors = waveform.read_raw(folder / "ratings.raw")
     time = vectors["time"]
@@ -241,7 +233,7 @@ def core(folder):
 
 
 BENCHES = {"core": core, "band": band, "plan": plan, "filter": filter_resonance, "filter_effect": filter_effect,
-           "startup": startup, "ratings": ratings, "buffer": buffer, "prescaler": prescaler, "imbalance": imbalance}
+           "ratings": ratings, "buffer": buffer, "prescaler": prescaler, "imbalance": imbalance}
 
 
 def main(argv):

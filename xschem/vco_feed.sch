@@ -19,10 +19,15 @@ filter's resonance.} 400 80 0 0 0.2 0.2 {}
 T {Assist, 400/0.13 (ng 40), across the rppd
 while the timer runs. It gives the pair the
 0.26 V that the rppd drops at tt.} 700 80 0 0 0.2 0.2 {}
-T {Timer, about 90 ns: 87 kohm rhigh from en
-into 1 pF. It charges from en, not vdd, so
-power-down draws nothing through it, and it
-runs when en is tied high and vdd ramps.} 960 80 0 0 0.2 0.2 {}
+T {Timer, 83 kohm rhigh (0.5 x 28 um) from en
+into 1 pF. The assist runs 86 ns from en at
+ss_hot, code 7 (wakeup bench), where the core
+reaches 90 % in 12 ns, and 28 ns from the
+supply ramp (startup bench), so rhigh, MIM and
+threshold spread leave it ample margin.
+It charges from en, not vdd, so power-down
+draws nothing through it, and it runs when
+en is tied high and vdd ramps.} 960 80 0 0 0.2 0.2 {}
 T {Re-arm: discharges the timer in about 3 ns
 while en is low, so a short power-down is
 followed by an assisted start.} 1240 80 0 0 0.2 0.2 {}
@@ -65,7 +70,7 @@ C {lab_pin.sym} 770 -30 0 0 {name=p21 lab=head}
 C {lab_pin.sym} 730 0 0 0 {name=p22 lab=assist_g}
 C {lab_pin.sym} 770 30 0 0 {name=p23 lab=feed}
 C {lab_pin.sym} 770 0 0 1 {name=p24 lab=vdd}
-C {sg13g2_pr/rhigh.sym} 1000 0 0 0 {name=R2 w=0.5e-6 l=32e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1000 0 0 0 {name=R2 w=0.5e-6 l=28e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=p25 lab=en}
 C {lab_pin.sym} 1000 30 0 0 {name=p26 lab=timer}
 C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=C2 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}

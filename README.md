@@ -4,7 +4,7 @@ vigtank is a 2.4 GHz ISM-band LC VCO hard macro for a low-power radio transceive
 
 ```
                  vdd
-                  |  29 ohm rppd feed, 20 pF bypass
+                  |  header (en), 29 ohm rppd feed, 20 pF bypass, start-up assist across the rppd
                  feed
                   |  Lf 1.2 nH, Q 8 (vco_filter, off-core)
                  cs ------------------------------+  pair sources and wells (well junction: kit diode)
@@ -20,7 +20,7 @@ vigtank is a 2.4 GHz ISM-band LC VCO hard macro for a low-power radio transceive
           [vco_prescaler: limiter + 4 x tspc_div2] -> div16 (about 140 to 170 MHz)
                   | div16
           [band_select: counting search over 3 bits, sg13g2_stdcell] <- clk_ref 32 MHz, start, chan_mhz
-                  -> gate0..2, bias0..2, hold_vtune (tuning held at 0.6 V), busy, done
+                  -> gate0..2, bias0..2, hold_vtune (tuning held at 0.6 V), busy, done, error
 ```
 
 ![Drawn core](doc/layout_vco_core.png)
@@ -97,15 +97,16 @@ The crossings are run by `signoff/crossings.toml` in CI and recorded in `doc/run
 | vco_varactor | `xschem/vco_varactor.sch` | tp tn vtune |
 | vco_bankbit | `xschem/vco_bankbit.sch` | tp tn gate bias vss |
 | vco_core (drawn) | `spice/vco_core.spice`, layout `layout/vco_core.tcl` | tp tn cs vtune gate0 gate1 gate2 bias0 bias1 bias2 vss |
-| vco_tank, vco_filter, vco_feed | `spice/vco_tank.spice`, `spice/vco_filter.spice`, `spice/vco_feed.spice` | tp tn; vdd cs; vdd feed vss |
-| vco_supply (filter, feed and the pair well's junction) | `spice/vco_supply.spice` | vdd vss cs |
-| vco_buffer | `xschem/vco_buffer.sch` | tp tn lo_p lo_n vdd vss |
-| vco_limiter, tspc_div2 | `xschem/vco_limiter.sch`, `xschem/tspc_div2.sch` | in out vdd vss; clk q qb vdd vss |
-| vco_prescaler | `spice/vco_prescaler.spice` | in out vdd vss |
-| vco_oscillator | `spice/vco_oscillator.spice` | vdd vss tp tn cs vtune gate0 gate1 gate2 bias0 bias1 bias2 |
-| vco | `spice/vco.spice` | vdd vss vtune gate0 gate1 gate2 bias0 bias1 bias2 lo_p lo_n div16 |
+| vco_tank, vco_filter | `spice/vco_tank.spice`, `spice/vco_filter.spice` | tp tn; vdd cs |
+| vco_feed (header, feed, bypass and start-up assist) | `xschem/vco_feed.sch` | vdd en feed vss |
+| vco_supply (filter, feed and the pair well's junction) | `spice/vco_supply.spice` | vdd en vss cs |
+| vco_buffer | `xschem/vco_buffer.sch` | tp tn lo_p lo_n en vdd vss |
+| vco_limiter, tspc_div2 | `xschem/vco_limiter.sch`, `xschem/tspc_div2.sch` | in out en_b vdd vss; clk q qb en vdd vss |
+| vco_prescaler | `spice/vco_prescaler.spice` | in out en vdd vss |
+| vco_oscillator | `spice/vco_oscillator.spice` | vdd en vss tp tn cs vtune gate0 gate1 gate2 bias0 bias1 bias2 |
+| vco | `spice/vco.spice` | vdd vss en vtune gate0 gate1 gate2 bias0 bias1 bias2 lo_p lo_n div16 |
 | mixer_load (test load) | `spice/mixer_load.spice` | lo_p lo_n vdd |
-| band_select | `rtl/band_select.sv`, flow `flow/` | clk_ref rst_n start chan_mhz[11:0] div16 gate[2:0] bias[2:0] hold_vtune busy done |
+| band_select | `rtl/band_select.sv`, flow `flow/` | clk_ref rst_n start chan_mhz[11:0] div16 gate[2:0] bias[2:0] hold_vtune busy done error |
 
 A bank bit is on with its gate at vdd and its bias at ground, and off with its gate at ground and its bias at vdd. Code 7 (every bit on) is the lowest band, and reset leaves it. band_select turns a bit off in two steps, bias to vdd first and the gate low 125 ns later, and on in the reverse order. It holds the tuning line at 0.6 V and waits 8 us before its first counting window, so **the tuning driver must settle vtune with a time constant of at most 1.5 us** once hold_vtune rises; a line arriving from 0.2 V or 1.0 V is then within 2 mV of 0.6 V at the first count. A search takes 59 us with three windows and 76 us with four. `doc/datasheet.md` gives the sequence, the ports and the model.
 

@@ -29,6 +29,7 @@ The drawn core (`vco_core`: pair, varactors, bank, fixed MIM and tuning bypass) 
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.14 to 1.26 V | one supply for core, buffer and prescaler |
+| en | digital in | 0 or vdd | high runs the VCO, low powers it down; may be tied to vdd |
 | vtune | analog in | 0.2 to 1.0 V | varactor tuning; 10 pF on chip, driven through the PLL's loop filter |
 | gate[2:0] | digital in | 0 or vdd | bank switch gates, from band_select |
 | bias[2:0] | digital in | 0 or vdd | bank switch-node bias through rhigh, from band_select |
@@ -40,6 +41,7 @@ The drawn core (`vco_core`: pair, varactors, bank, fixed MIM and tuning bypass) 
 | chan_mhz[11:0] | digital in | MHz | wanted channel |
 | hold_vtune | digital out | high during a search | asks the PLL to hold vtune at 0.6 V |
 | busy, done | digital out | | search running; search finished, code applied |
+| error | digital out | high after a failed search | a counting window read under 2000 MHz (a dead or stopped core); the code is left as it was |
 
 A bank bit is on with its gate high and its bias low, so that its switch nodes sit at ground; it is off with the gate low and the bias at vdd. Code 0 has every bit off and gives the highest band.
 
@@ -54,7 +56,7 @@ band_select finds the band for a channel with tuning held at 0.6 V:
 
 A search takes 59 us with three windows and 76 us with four. A bit turns off in two steps: bias goes to vdd with the gate still high, and the gate falls 4 cycles (125 ns, three rhigh time constants) later. A bit turns on gate first, with the bias falling 125 ns later. The switch nodes therefore never float at ground with the switch open, where the tank would pump them past their junctions.
 
-div16 runs at up to about 170 MHz and is counted in its own clock domain. The window enable enters that domain through two flops, and clk_ref reads the count 8 cycles after the window closes, when it has stopped. Each window that opens in the div16 domain flips a flag that returns through two flops, so a window in which div16 never ran reads as a count of 0. A core that fails to start therefore ends the search at code 0, the band with the least tank capacitance.
+div16 runs at up to about 170 MHz and is counted in its own clock domain. The window enable enters that domain through two flops, and clk_ref reads the count 8 cycles after the window closes, when it has stopped. Each window that opens in the div16 domain flips a flag that returns through two flops, so a window in which div16 never ran reads as a count of 0. Every band lies above about 2300 MHz at every corner, so a window that counts under 2000 MHz can only come from a dead or stopped core (en low, for example). It ends the search at once: the code that was applied when start rose is put back, busy and hold_vtune fall, done stays low and error rises. error falls at the next start. The logic bench runs such a search before and after a good one (`signoff run`, bench logic).
 
 ## Results
 
