@@ -217,3 +217,74 @@ built* (the part does not exist yet, listed in ``signoff/pending``).
      - ``filter``, ``doc/runs/filter_sizing.txt`` and
        ``doc/runs/filter_effect.txt``
      - open: no Lf resonates at 2f0 in the running state
+   * - RV9
+     - The band and plan benches read the band before the bank settled: at
+       ss_hot, code 7, the switch nodes of the on bits started 0.16 V high and
+       the band fell by 33 MHz over 250 ns, so the band read 2398.1 MHz against
+       2387.8 MHz settled, and the steps read optimistic.
+     - High
+     - Every steady deck (band, plan, filter, the core bench) starts from its
+       operating point with the bank's switch nodes at their bias and the
+       assist's timer run out, kicked by 1 pC across the tank, and reads the
+       last 20 ns of 30 ns. ``measure.settled`` voids a figure whose frequency
+       moves by more than 0.5 MHz, or amplitude by more than 1 %, between the
+       halves of its window.
+     - ``band``, ``plan``, ``filter``, ``imbalance`` and the core bench of
+       ``signoff/vco_core.toml``; the drift test's unit tests in
+       ``tests/test_measure.py`` (a known drift voids, a settled tone passes,
+       a garbled or short waveform fails) and ``tests/test_modes.py`` (a
+       missing waveform file fails)
+     - covered
+   * - RV10
+     - The start-up's final amplitude was taken from 80 to 100 ns, while the
+       amplitude still rose.
+     - Medium
+     - The final amplitude comes from a second, settled run of the same deck,
+       read where the drift test passes; the start itself is from rest.
+     - ``startup`` (``vigtank/modes.py``, tests in ``tests/test_modes.py``)
+     - covered
+   * - P1
+     - The assist could forward-bias the off bits' switch junctions at ff and
+       1.26 V while their nodes still charge through 33 kohm.
+     - High
+     - The ratings deck starts from rest with en following the supply, so the
+       assist acts on the ramp, and then drops en for 20 ns while the core
+       runs; codes 0 and 7 at ff_cold and ff_hot.
+     - ``ratings`` (locked rows) and the project row ``junctions_budget``
+     - covered
+   * - P2
+     - A search with a dead div16 ended at code 0 with done raised.
+     - High
+     - A counting window below 2000 MHz ends the search with error raised,
+       done low and the code it started from put back.
+     - the ``logic`` bench's dead-core cases, before and after a good search
+     - covered
+   * - P3
+     - A stopped TSPC divider floats toward mid-supply and draws current.
+     - High
+     - en powers the prescaler down into a static state: the limiter's
+       divider has a header, and each TSPC stage holds qb high, so div16 rests
+       low; the buffer's mirror is pulled off and its gates low.
+     - ``powerdown``, whose floating nodes start at mid-supply and whose
+       current is read over the last 200 ns of 1.5 us; project rows
+       ``pd_current_tt`` and ``pd_current``; planted fault
+       ``tests/faults/header_from_en.patch``
+     - covered
+   * - P4
+     - The assist did not re-arm after a short power-down.
+     - Medium
+     - An sg13_lv NMOS discharges the timer's MIM within a few ns while en is
+       low.
+     - ``wakeup``: en rises, falls for 20 ns once the timer has run out, and
+       rises again; the post fails unless the assist is on again within 1 ns
+       of the second edge; project row ``wake_t90``
+     - covered
+   * - P5
+     - CI could not absorb the new benches at the old deck lengths.
+     - Medium
+     - CPU minutes per bench in the README first; steady decks start settled
+       and run 30 ns; the mode changes share the ratings deck; start-up and
+       wake-up take their final amplitude from a 30 ns settled run.
+     - the README's bench times, and the ``ci_time`` row of
+       ``signoff/pending`` against the specification's 30 minutes
+     - covered for the issue's 45 minutes; open against 30

@@ -136,7 +136,7 @@ def startup(table_path, png):
     axes.plot(time, table[plus] - table[minus], lw=0.4, color="tab:blue")
     axes.set_xlabel("time from the start of the supply ramp (ns)")
     axes.set_ylabel("tp - tn (V)")
-    axes.set_title("Start-up at ss_hot, code 7, from 1 mV (extracted core)")
+    axes.set_title("Start-up with the assist at ss_hot, code 7, from 1 mV (extracted core)")
     save(figure, png)
 
 

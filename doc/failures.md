@@ -257,3 +257,15 @@ Figures are from the schematic unless said otherwise.
 - Symptom: filter at ss_hot, code 7 moved from 2298.98 to 2296.83 MHz between the halves of its 60 to 80 ns window, so the drift test voided it.
 - Cause: its transient started from rest with uic, because the 1 H holders that fix each instant's operating point would otherwise carry the operating point's current into the transient.
 - Fix: switches (1 mohm on, 10 Tohm off) keep the holders out of the transient, which then starts settled as the other steady decks do, and close for the instants' operating points. The run is 30 ns, and the row reads 3.22 GHz there, inside the range recorded before.
+
+## Power-down current still falling at the end of its run
+
+- Symptom: the first powerdown deck at tt read 44.5 nA at 1.5 us, still falling by about 3 % in 100 ns (52.1 nA at 1.0 us), so the current at the end was not the steady one.
+- Cause: the deck started the core's feed node, with its 20 pF bypass, at mid-supply with the small floating nodes. The feed has a DC path through the header's and the pair's leakage and drains for microseconds from there.
+- Fix: the feed, the filter's node and cs start where the operating point puts them, and only the nodes that a stopped block leaves floating start at mid-supply. The post voids a current whose halves of the 200 ns window differ by more than 1 %. tt then read 33.2 nA, 33.29 to 33.15 nA over the window.
+
+## channel_step_slow over 36 MHz on the settled reading
+
+- Symptom: with the steady decks settled, channel_step_slow at ss_cold_hv read 37.77 MHz from code 3 and 36.28 MHz from code 4 (34.96 from code 5) in the full CI run on b1b9d58, against 36; the unsettled reading had met it.
+- Cause: the old window caught each band while the on bits' switch nodes were still pumped high, which raised the upper codes most; settled, the codes with more bits on fall further and the steps between them grow by 1 to 2 MHz.
+- Fix: none in this issue, which only makes the reading honest. The row is pending with its figures; the plan is re-centred with the core's current in the issue that rebalances the power, which moves every band.
