@@ -161,6 +161,17 @@ def test_powerdown_reads_the_current_at_the_end(tmp_path, capsys):
     assert figures(capsys)["pd_current_ua"] == pytest.approx(3.0, rel=1e-3)
 
 
+def test_powerdown_drift_is_judged_against_the_reading_and_a_floor_of_1_na(tmp_path, capsys):
+    # halves of 1.43 and 1.34 nA, as at ss_cold: 6 % apart, but under the 1 nA floor
+    powerdown_run(tmp_path, current=-2.6e-9 + 1.3e-9 * np.linspace(0, 1, 1501))
+    modes.powerdown(tmp_path)
+    assert figures(capsys)["pd_current_ua"] == pytest.approx(0.001387, rel=0.01)
+    # about 9 nA with halves 1.5 nA apart: over both 1 % of the reading and the floor
+    powerdown_run(tmp_path, current=-30e-9 + 22.5e-9 * np.linspace(0, 1, 1501))
+    with pytest.raises(Unsettled):
+        modes.powerdown(tmp_path)
+
+
 def test_powerdown_fails_without_supply_with_a_running_core_or_a_bad_file(tmp_path):
     powerdown_run(tmp_path, supply=0.6)
     with pytest.raises(MeasureError, match="supply sits"):

@@ -19,6 +19,11 @@ STOPPED = 0.1
 
 POWERDOWN_WINDOW = 200e-9  # the supply current is read over the end of the run
 POWERDOWN_DRIFT = 0.01  # and voided when its halves differ by more than 1 %
+# of the reading, or by more than 1 nA where the reading is a few nA: a drift
+# under a thousandth of the tightest limit (pd_current_tt, 1 uA) cannot move
+# a verdict, and at ss_cold the leakage of the nodes started at mid-supply is
+# about 1.4 nA and still falls by a few per cent over the window.
+POWERDOWN_DRIFT_FLOOR = 1e-9
 
 
 def final_amplitude(folder):
@@ -125,7 +130,7 @@ def powerdown(folder):
     # still moves between the halves of the window is not the steady one.
     middle = start + POWERDOWN_WINDOW / 2
     halves = [-measure.mean(time, table["i(vsup)"], start, middle), -measure.mean(time, table["i(vsup)"], middle)]
-    if abs(halves[1] - halves[0]) > POWERDOWN_DRIFT * current:
+    if abs(halves[1] - halves[0]) > max(POWERDOWN_DRIFT * current, POWERDOWN_DRIFT_FLOOR):
         raise measure.Unsettled(f"the supply current moves from {halves[0] * 1e6:.4g} to {halves[1] * 1e6:.4g} uA "
                                 "between the halves of its window")
     figure("pd_current_ua", current * 1e6)

@@ -269,3 +269,21 @@ Figures are from the schematic unless said otherwise.
 - Symptom: with the steady decks settled, channel_step_slow at ss_cold_hv read 37.77 MHz from code 3 and 36.28 MHz from code 4 (34.96 from code 5) in the full CI run on b1b9d58, against 36; the unsettled reading had met it.
 - Cause: the old window caught each band while the on bits' switch nodes were still pumped high, which raised the upper codes most; settled, the codes with more bits on fall further and the steps between them grow by 1 to 2 MHz.
 - Fix: none in this issue, which only makes the reading honest. The row is pending with its figures; the plan is re-centred with the core's current in the issue that rebalances the power, which moves every band.
+
+## channel_step over 36 MHz at the locked corners on the settled reading
+
+- Symptom: in `bash .ci/run` on a clean clone of 2a060c7, channel_step read 36.88 MHz at ss_hot from code 3, 36.20 from code 4 and 36.65 at ss_cold from code 4, against the architecture's 36. The landing row, which the budget serves, read 17.97 MHz at ss_hot against 20 in the same run.
+- Cause: as for channel_step_slow: the settled reading lowers the codes with more bits on further than the others, so the steps in the middle codes at the slow corners grow by about 1 MHz.
+- Fix: none in this issue. The row is pending with its figures; the plan is re-centred in the issue that rebalances the power, which moves every band.
+
+## imbalance: no operating point for one mismatch sample
+
+- Symptom: in the same run, imbalance at tt, sample 20 stopped before its transient: gmin stepping, source stepping and the transient operating point all failed, with every node at nan.
+- Cause: with the divider's clock still, some node of each TSPC stage floats whichever state it holds, so the whole VCO's operating point rests on picoamperes of leakage and the 1 Tohm shunts. The other 19 samples and the other decks converged, most of them only by the transient fallback.
+- Fix: the settled start holds each stage's qb high, the state that power-down leaves, which defines every other node of the stage. Run alone on the same deck, sample 20 then converged by plain gmin stepping and swung 1.412 V peak to peak on each tank node, the same to 0.01 % from 10 to 20 ns and from 20 to 30 ns.
+
+## Power-down current void at ss_cold
+
+- Symptom: in the same run, powerdown at ss_cold was voided: the supply current moved from 1.423 to 1.336 nA between the halves of its window, 6 % against the drift test's 1 %.
+- Cause: at ss_cold the whole current is a nanoampere of leakage, and the nodes started at mid-supply still drain by a tenth of that over the window. A test relative to the reading alone voids a figure that sits four decades under its limit.
+- Fix: the drift test allows 1 % of the reading or 1 nA, whichever is larger. 1 nA is a thousandth of the tightest limit, pd_current_tt's 1 uA, so a drift below it cannot move a verdict; a current of a few nA that moves by more than 1 nA is still void (`tests/test_modes.py`).
