@@ -38,9 +38,24 @@ build/netlist/%.spice: xschem/%.sch
 test: netlists
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# Every configuration but the whole VCO's runs first, side by side, with the cores shared among them (the
+# crossings' 24 runs and the drawn core's three). The whole VCO's then runs 15 at once on 8 cores: the
+# sign-off shares its cores evenly among the three planted faults, and the bank fault reruns landing at five
+# corners, which with 5 cores run together instead of in three rounds. While the rows run, 15 single-thread
+# runs share the 8 cores with no loss of throughput. Each configuration's log is printed once it ends, and the
+# target fails if any configuration fails, after all have run.
+CORES := $(shell nproc)
+VCO_JOBS := 15
+OTHERS := $(filter-out signoff/vigtank.toml %.limits.toml,$(wildcard signoff/*.toml))
 signoff: netlists extracted
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	    signoff run $$config || exit 1; done
+	@mkdir -p build/logs; status=0; pids=; \
+	for config in $(OTHERS); do \
+	    signoff run $$config -j $$(( $(CORES) / $(words $(OTHERS)) > 0 ? $(CORES) / $(words $(OTHERS)) : 1 )) \
+	        > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(OTHERS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	signoff run signoff/vigtank.toml -j $(VCO_JOBS) || status=1; \
+	exit $$status
 
 pending:
 	@cat signoff/pending

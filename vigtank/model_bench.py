@@ -204,7 +204,7 @@ def curves(folder):
 STUDY_REFERENCES = [Integration(method, step) for method, step in
                     (("gear", "5p"), ("gear", "2p"), ("gear", "0.5p"), ("trap", "5p"), ("trap", "2p"), ("trap", "1p"))]
 STUDY_DRIVES = [Integration("gear", "2p", 0.4, 2.3, 57e-9), Integration("trap", "5p", 0.4, 2.3, 57e-9),
-                DRIVE, Integration("trap", "2p")]
+                DRIVE, Integration("trap", "2p"), Integration("trap", "10p")]
 
 
 def integration(folder):
