@@ -102,8 +102,10 @@ built* (the part does not exist yet, listed in ``signoff/pending``).
      - Each deck at one corner within 4 minutes on one thread, the whole
        sign-off within 30 minutes; times recorded.
      - Times per bench in ``README.md``, and the CI log
-     - open: 44 to 47 minutes in all on 8 cores (clean clones of 9cde416
-       and eab9e43), over
+     - open: 29 minutes in all on 8 cores on a clean clone of 851abb5, under
+       the 30 minute aim by under a minute in one run (44 to 47 minutes on
+       9cde416 and eab9e43, 54 on 2a060c7 on a slower machine); the record
+       below is of eab9e43, when CI was over
        the 30 minute aim and within the 120 minute limit of the project's
        CI, after three recorded attempts took it down from 73. The rows'
        runs alone fill 28 minutes of 8 cores. The core bench of
@@ -190,10 +192,14 @@ built* (the part does not exist yet, listed in ``signoff/pending``).
      - Start-up margin and power are one trade.
      - Medium
      - Pair at 96 units on a 29 ohm feed, sized from transient start-up runs
-       on the extracted core.
-     - ``startup`` on the extracted core, ``power`` at tt
-     - covered for the locked rows; the budgets of 45 ns and 14.5 mW are
-       missed, with the figures in the README's Budgets table
+       on the extracted core; a start-up assist across the feed, timed by
+       rhigh and a MIM, carries the start, so the steady current no longer
+       has to buy it.
+     - ``startup`` and ``wakeup`` on the extracted core, ``power`` at tt
+     - covered: t90 28.0 ns from the supply ramp and 12.4 ns from en (ss_hot,
+       code 7) against the 35 ns budget, run on 851abb5; power at tt 14.74 mW
+       against the 14.5 mW budget, rebalanced in the issue that follows the
+       drawn periphery
    * - RV6
      - A prescaler junction sat 14 mV from the limit.
      - Medium
@@ -284,7 +290,12 @@ built* (the part does not exist yet, listed in ``signoff/pending``).
      - Medium
      - CPU minutes per bench in the README first; steady decks start settled
        and run 30 ns; the mode changes share the ratings deck; start-up and
-       wake-up take their final amplitude from a 30 ns settled run.
+       wake-up take their final amplitude from a 30 ns settled run. The
+       Makefile's ``signoff`` target runs the crossings and the drawn core
+       side by side, then the whole VCO 15 runs at once, so that the bank
+       fault's five landing reruns run together.
      - the README's bench times, and the ``ci_time`` row of
        ``signoff/pending`` against the specification's 30 minutes
-     - covered for the issue's 45 minutes; open against 30
+     - covered for the issue's 45 minutes: 29 minutes on 851abb5 (54 on
+       2a060c7, on a machine with slower runs, before the schedule); open
+       against 30 until a second run confirms it

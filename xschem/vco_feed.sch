@@ -20,11 +20,12 @@ T {Assist, 400/0.13 (ng 40), across the rppd
 while the timer runs. It gives the pair the
 0.26 V that the rppd drops at tt.} 700 80 0 0 0.2 0.2 {}
 T {Timer, 83 kohm rhigh (0.5 x 28 um) from en
-into 1 pF. The assist runs 86 ns from en at
-ss_hot, code 7 (wakeup bench), where the core
-reaches 90 % in 12 ns, and 28 ns from the
-supply ramp (startup bench), so rhigh, MIM and
-threshold spread leave it ample margin.
+into 1 pF. The assist runs 44 ns (ff_hot) to
+113 ns (ss_cold) from en, where the core reaches
+90 % in at most 12.4 ns from en and 28 ns from
+the supply ramp (assist, wakeup and startup
+rows, CI run on 851abb5), so rhigh, MIM and
+threshold spread leave it margin.
 It charges from en, not vdd, so power-down
 draws nothing through it, and it runs when
 en is tied high and vdd ramps.} 960 80 0 0 0.2 0.2 {}

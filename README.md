@@ -29,60 +29,65 @@ The drawn core is 24,631 um2 (`signoff run signoff/vco_core.toml`, the sign-off'
 
 ## Results
 
-Figures are from `bash .ci/run` on a clean clone of commit eab9e43 on 2026-12-25 with an empty HOME (47 minutes on 8 cores), at the five corners of the specification's limits. Every transistor row is simulated on the extracted core (Magic's extraction of `layout/vco_core.tcl`, fingers merged), with the buffer, prescaler, tank and filter from their schematics and models; the sign-off's table calls such runs "on the schematic" because the buffer and prescaler have no layout. Model rows come from the model built in the same run on describing-function runs of the extracted core at that corner. The worst corner is given.
+Figures are from `bash .ci/run` on a clean clone of commit 851abb5 on 2026-12-25 with an empty HOME (29 minutes on 8 cores), at the five corners of the specification's limits. Every transistor row is simulated on the extracted core (Magic's extraction of `layout/vco_core.tcl`, fingers merged), with the feed, buffer, prescaler, tank and filter from their schematics and models; the sign-off's table calls such runs "on the schematic" because the feed, buffer and prescaler have no layout. Model rows come from the model built in the same run on describing-function runs of the extracted core at that corner. Every steady figure is read from a deck that starts settled and passes the drift test (frequency within 0.5 MHz and amplitude within 1 % between the two halves of its window); every start is judged from rest. The worst corner is given.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Lowest band at 1.0 V (cover_low) | <= 2400 MHz | 2359.4 MHz | ss_cold, code 7 | met |
-| Highest band at 0.2 V (cover_high) | >= 2483.5 MHz | 2499.8 MHz | ff_hot, code 0 | met |
-| Band overlap | >= 10 MHz | 32.5 MHz | ff_cold, code 6 | met |
-| KVCO | 60 to 150 MHz/V | 71.4 to 102.9 MHz/V | ff_cold code 7, ss_hot code 7 | met |
-| Differential peak amplitude | >= 600 mV | 1056 mV | ss_hot, code 7 | met |
-| Division by 16 at typical (main_typical) | 15.9 to 16.1 | 15.998 to 16.001 | tt, every code | met |
-| Division by 16 at every corner | 15.9 to 16.1 | 15.992 | ss_cold, code 7 | met |
-| Power of core, buffer and prescaler | <= 16 mW | 15.17 mW | tt, code 7 | met |
-| Start-up t90 | <= 50 ns | 47.9 ns | ss_hot, code 7 | met |
-| hv device voltage | <= 3.3 V | 1.93 V | ff_cold | met |
-| lv device voltage | <= 1.65 V | 1.43 V | ff_cold | met |
-| Junction forward voltage | <= 0.3 V | 0.196 V | ff_cold | met |
-| Amplitude imbalance, 20 mismatch samples | <= 2 % | 0.079 % | tt | met |
-| Core alone, amplitude (`signoff/vco_core.toml`, DRC and LVS clean) | >= 600 mV | 1074 mV | ss_hot, code 7 | met |
-| Edge bands at 0.6 V (project rows) | code 0 >= 2462, code 7 <= 2420 MHz | 2470.0, 2411.0 MHz | ff_hot, ss_cold | met |
-| Band step at 0.6 V in the channels (project row) | <= 36 MHz | 35.6 MHz | ss_hot, code 4 | met |
+| Lowest band at 1.0 V (cover_low) | <= 2400 MHz | 2351.5 MHz | ss_cold, code 7 | met |
+| Highest band at 0.2 V (cover_high) | >= 2483.5 MHz | 2505.1 MHz | ff_hot, code 0 | met |
+| Band overlap | >= 10 MHz | 32.9 MHz | ff_cold, code 6 | met |
+| KVCO | 60 to 150 MHz/V | 72.2 to 100.4 MHz/V | ff_cold code 7, ss_cold code 0 | met |
+| Differential peak amplitude | >= 600 mV | 1078 mV | ss_hot, code 7 | met |
+| Division by 16 at typical (main_typical) | 15.9 to 16.1 | 16.0 | tt, every code | met |
+| Division by 16 at every corner | 15.9 to 16.1 | 16.0 | every corner and code | met |
+| Power of core, buffer and prescaler | <= 16 mW | 14.74 mW | tt, code 7 | met |
+| Start-up t90, en tied high, from rest | <= 50 ns | 28.0 ns | ss_hot, code 7 | met |
+| hv device voltage | <= 3.3 V | 2.53 V | ff_cold, code 0 | met |
+| lv device voltage | <= 1.65 V | 1.51 V | ff_cold, code 0 | met |
+| Junction forward voltage | <= 0.3 V | 0.196 V | ff_cold, code 7 | met |
+| Amplitude imbalance, 20 mismatch samples | <= 2 % | 0.103 % | tt, sample 17 | met |
+| Core alone, amplitude (`signoff/vco_core.toml`, DRC and LVS clean) | >= 600 mV | 1078 mV | ss_hot, code 7 | met |
+| Edge bands at 0.6 V (project rows) | code 0 >= 2462, code 7 <= 2420 MHz | 2474.7, 2395.5 MHz | ff_hot, ss_cold | met |
+| Band step at 0.6 V in the channels (project row) | <= 36 MHz | 36.88 MHz | ss_hot, code 3 | missed, listed; the plan is re-centred in the power-rebalance issue |
 | Buffer output into the mixer model (project row) | >= 400 mV | 424 mV | ss_hot, code 0 | met |
-| Junction budget (project row) | <= 0.28 V | 0.196 V | ff_cold | met |
-| Filter resonance at cs, running core (project row) | 4.6 to 5.2 GHz | 2.73 to 8.48 GHz | every corner | missed, three attempts |
-| Crossing rows (`signoff/crossings.toml`) | as the rows above | cover_low 2433.3, cover_high 2479.6, edges 2482.6 and 2450.2, step 39.0 MHz | cap_cmim crossings | missed, three attempts |
-| Phase noise at 3 MHz, worst code and tuning (model estimate) | <= -122 dBc/Hz (stretch -126) | -136.7 dBc/Hz | ss_hot, code 7 | met, stretch met |
-| Model against the extracted transistors at the tuning ends (model_agrees) | <= 0.5 % | 0.179 % | ff_hot, code 7 | met |
-| Landing after the search, every channel, from 0.2 V and 1.0 V (model with logic) | <= 20 MHz | 18.1 MHz | ss_hot | met |
-| Logic bench failures (Icarus, behavioural VCO from the model at tt) | 0 | 0 | | met |
+| Junction budget (project row) | <= 0.28 V | 0.196 V | ff_cold, code 7 | met |
+| Filter resonance at cs, running core (project row) | 4.6 to 5.2 GHz | 2.74 to 8.48 GHz | every corner | missed, three attempts |
+| Crossing rows (`signoff/crossings.toml`) | as the rows above | cover_low 2427.6, edges 2471.5 and 2454.9, steps 39.7 and 37.8 MHz (cover_high 2484.9 MHz and the prescaler junctions 0.194 V met) | cap_cmim and supply crossings | missed, three attempts |
+| Phase noise at 3 MHz, worst code and tuning (model estimate) | <= -122 dBc/Hz (stretch -126) | -136.4 dBc/Hz | ss_hot, code 7 | met, stretch met |
+| Model against the extracted transistors at the tuning ends (model_agrees) | <= 0.5 % | 0.176 % | ff_hot, code 7 | met |
+| Landing after the search, every channel, from 0.2 V and 1.0 V (model with logic) | <= 20 MHz | 17.97 MHz | ss_hot | met |
+| Logic bench failures (Icarus, behavioural VCO from the model at tt), dead-core searches included | 0 | 0 | | met |
 | Unknown outputs after reset (Icarus) | 0 | 0 | | met |
 | Flow of band_select: routing DRC, antennas | 0, 0 | 0, 0 | | met |
-| Flow of band_select: setup and hold slack, slow and fast with 5 % derate | >= 0 ns | 3.385 ns, 0.099 ns | slow (setup), fast (hold) | met |
-| Planted faults: prescaler stack capacitor, pair gate in the layout, swapped bank bits, reversed nearer-of-pair | caught | caught by prescaler_junctions (0.377 V), LVS, landing (25.8 to 35.1 MHz at every corner), logic_bench (113 failures) | | met |
+| Flow of band_select: setup and hold slack, slow and fast with 5 % derate | >= 0 ns | 3.009 ns, 0.119 ns | slow (setup), fast (hold) | met |
+| Power-down supply current at tt (project row pd_current_tt) | <= 1 uA | 0.033 uA | tt | met |
+| Power-down supply current, every corner (project row pd_current) | <= 10 uA | 2.82 uA | ff_hot | met |
+| Wake-up t90 from en, first rise and after 20 ns off (project row wake_t90) | <= 50 ns | 12.4 ns | ss_hot, code 7 | met |
+| Planted faults: prescaler stack capacitor, pair gate in the layout, swapped bank bits, reversed nearer-of-pair, header driven from en | caught | caught by prescaler_junctions (0.380 V), LVS, landing (26.4 to 34.9 MHz at every corner), logic_bench (114 failures), pd_current_tt (12048 uA) | | met |
 
 Every unmet row stands in `signoff/pending`, with its figure and reason. Design failures met on the way, with their causes, fixes and attempt counts, are in `doc/failures.md`. The design-review findings and what covers each are in `doc/design_review.rst`.
 
 ## Budgets
 
-The architecture sets budgets below the specification's limits for the second build. The figures are from the sign-off run above and from the records in `doc/runs/`, each made by the make target of the same name, on the extracted core unless the record says otherwise.
+The architecture sets budgets below the specification's limits for the second build and its revision for the product. The figures are from the sign-off run above and from the records in `doc/runs/`, each made by the make target of the same name, on the extracted core unless the record says otherwise. The records `budget.txt`, `loopgain.txt`, `filter_sizing.txt` and `startup_tolerance.txt` were made on b8b0780, and `crossings.txt` and `model_curves.txt` on eab9e43, before the header, the assist and the settled decks; they are remade on the drawn macro in the issue that rebalances the power. `integration.txt` was remade on 851abb5.
 
 | Budget | Aim | Today | Where from |
 |---|---|---|---|
-| Edge bands at 0.6 V, locked corners | f(0) >= 2462, f(7) <= 2420 MHz | 2470.0 (ff_hot), 2411.0 MHz (ss_cold) | sign-off run |
-| Edge bands at 0.6 V, crossings | as above | 2450.2 (ff_hot_mimhigh), 2482.6 MHz (ss_cold_mimlow); the supply crossings meet both | sign-off run, `doc/runs/crossings.txt` |
-| Band step at 0.6 V in the codes that reach the channels | <= 36 MHz | up to 35.6 (locked), 35.0 (ss_cold_hv), 39.0 MHz (ff_cold_mimhigh) | sign-off run |
-| Centre spread at 0.6 V, code 4 | about 200 MHz | 157 MHz over the locked corners, 256 MHz with the crossings | sign-off run, and `signoff sim signoff/crossings.toml plan --at code=4` run once on eab9e43 |
-| Coverage margin | >= 10 MHz locked, >= 0 at crossings | 16.3 MHz (cover_high, ff_hot) and 40.6 MHz (cover_low, ss_cold); -3.9 and -33.3 MHz at the cap_cmim crossings | sign-off run |
-| Start-up t90 at every locked corner | <= 45 ns | 47.9 ns at ss_hot, code 7, 2.9 ns over | sign-off run; `doc/runs/startup_tolerance.txt` (moves under 0.2 ns with tolerances ten times tighter) |
-| Power at tt | core <= 11 mW, total <= 14.5 mW | core 10.8 to 11.7 mW, total 14.55 to 15.14 mW | `doc/runs/budget.txt` |
+| Edge bands at 0.6 V, locked corners | f(0) >= 2462, f(7) <= 2420 MHz | 2474.7 (ff_hot), 2395.5 MHz (ss_cold) | sign-off run |
+| Edge bands at 0.6 V, crossings | as above | 2454.9 (ff_hot_mimhigh), 2471.5 MHz (ss_cold_mimlow); the supply crossings meet both | sign-off run (`doc/runs/crossings.txt` is the unsettled record of eab9e43) |
+| Band step at 0.6 V in the codes that reach the channels | <= 36 MHz | up to 36.88 (locked, ss_hot from code 3), 37.77 (ss_cold_hv), 39.75 MHz (ff_cold_mimhigh) | sign-off run |
+| Centre spread at 0.6 V, code 4 | about 200 MHz | 142.6 MHz over the locked corners (2502.4 at ss_cold to 2359.7 at ff_hot); 256 MHz with the crossings on eab9e43, before the settled reading | sign-off run, and `signoff sim signoff/crossings.toml plan --at code=4` run once on eab9e43 |
+| Coverage margin | >= 10 MHz locked, >= 0 at crossings | 21.6 MHz (cover_high, ff_hot) and 48.5 MHz (cover_low, ss_cold); +1.4 (cover_high, ff_hot_mimhigh) and -27.6 MHz (cover_low, ss_cold_mimlow) at the cap_cmim crossings | sign-off run |
+| Start-up t90 from the supply ramp and from en, codes 0 and 7, every locked corner | <= 35 ns | 28.0 ns from the ramp and 12.4 ns from en, both at ss_hot, code 7 | sign-off run (startup and wakeup); `doc/runs/startup_tolerance.txt` showed under 0.2 ns of movement with tolerances ten times tighter on b8b0780, before the assist |
+| Start-up assist, shortest against the start it carries | outlasts the growth with margin | 43.7 ns at ff_hot (start 15.8 ns there), 86.0 ns at ss_hot (start 28.0 ns), 113.2 ns at ss_cold | sign-off run (wakeup's assist_ns, startup's t90) |
+| Power-down current | <= 1 uA at tt, <= 10 uA every corner | 0.033 uA at tt, 2.82 uA at ff_hot | sign-off run (powerdown) |
+| Power at tt | core <= 11 mW, total <= 14.5 mW | total 14.22 to 14.74 mW, over by up to 0.24 mW; the split by block, core 10.8 to 11.7 mW, is the record of b8b0780, before the header | sign-off run, `doc/runs/budget.txt` |
 | Buffer current at tt, mixer load included | <= 2 mA | 2.65 mA on its bench, 2.7 to 2.9 mA in the VCO | `doc/runs/crossings.txt`, `doc/runs/budget.txt` |
 | Prescaler power at tt | <= 1.5 mW | 0.26 to 0.28 mW | `doc/runs/budget.txt` |
-| Differential peak amplitude at tt | 1.3 to 1.5 V | 1.42 to 1.68 V, over in the upper bands | sign-off run |
-| KVCO at tt | 75 to 120 MHz/V | 83.1 to 89.3 MHz/V | sign-off run |
+| Differential peak amplitude at tt | 1.3 to 1.5 V | 1.41 to 1.65 V, over in the upper bands | sign-off run |
+| KVCO at tt | 75 to 120 MHz/V | 83.0 to 91.5 MHz/V | sign-off run |
 | Buffer output at each node | >= 0.4 V peak | 424 mV at ss_hot; at least 406 mV on the buffer bench at every crossing for 0.45 V of tank swing a node | sign-off run, `doc/runs/crossings.txt` |
-| Junction forward voltage | <= 0.28 V at every corner and crossing | 0.196 V (ratings); 0.194 V on the prescaler bench at the crossings | sign-off run, `doc/runs/crossings.txt` |
+| Junction forward voltage | <= 0.28 V at every corner and crossing | 0.196 V (ratings, with the assist on the ramp and en cycled); 0.194 V on the prescaler bench at the crossings | sign-off run |
 | 2f0 filter, running state | 4.6 to 5.2 GHz | no resonance there; the filter cuts the pair's 2f0 current from 3.8 to 0.6 mA (code 0) and 4.1 to 1.3 mA (code 7) at tt | `doc/runs/filter_sizing.txt`, `doc/runs/filter_effect.txt` |
 | Wiring of the drawn core | <= 60 fF a tank node, <= 40 fF on cs, tp and tn within 5 % | Magic finds 430 and 431 fF on tp and tn and 446 fF on cs, of which about 100 fF a node is drawn wiring and the rest the devices' own gate-to-well and strip coupling; tp and tn 0.3 % apart | the extraction in `make extracted` |
 | Pair loop gain at ss_hot, code 7 | >= 1.5 | 1.43 on the schematic leaves, a reference only (see `doc/failures.md`) | `doc/runs/loopgain.txt` |
@@ -141,27 +146,29 @@ Design records that are too long or too special for CI are make targets whose ou
 
 ## Bench times
 
-Wall time of one run on one thread while eight ran side by side, from the `bash .ci/run` above on 8 cores. The whole run took 47 minutes: under a minute for setup, tests and extraction (the Debian packages were already installed), 4 for the crossings, 8 for `signoff/vco_core.toml`, 29 for the rows of `signoff/vigtank.toml` and 6 for its planted faults. That is over the architecture's aim of 30 minutes, and the core bench of `signoff/vco_core.toml` is over its aim of 4 minutes a run. The run on 64bf022 took 73 minutes; trapezoidal integration of the model's runs and of band and plan, and a shorter drive, took it to 47 (three attempts in `doc/failures.md`). The rows' runs alone add up to 3.8 hours of one core, which fill 28 minutes of 8 cores. A second run on a clean clone of 9cde416, which adds to eab9e43 only documents, comments and a named constant in the model, gave every figure and verdict equal in 44 minutes.
+From the `bash .ci/run` above on 8 cores, which took 29 minutes (1747 s): under a minute for setup, tests and extraction (the Debian packages were already installed), 3 for `signoff/crossings.toml` and `signoff/vco_core.toml` side by side on four cores each, 23 for the rows of `signoff/vigtank.toml` and 3 for its planted faults. The Makefile's `signoff` target sets that schedule. The whole VCO's configuration runs 15 runs at once on the 8 cores, because the sign-off shares its cores evenly among the three planted faults and the bank fault reruns landing at five corners: with 15 they run together, where 8 gave them two cores and three rounds (14 of the 54 minutes of the run on 2a060c7). While the rows run, 15 single-thread runs share 8 cores with no loss of throughput, but each run's wall time then stretches by about 15/8.
 
-CPU minutes are runs times the mean wall time of one run, so they are what each bench costs one core. The rows of `signoff/vigtank.toml` take 226 CPU minutes, the crossings 25 and the core bench 19; band and plan alone take 119, over half of the rows' cost, and the faults' reruns (landing at five corners for the bank fault) are not in the table.
+Mean and Longest are the wall time of one run, from its first to its last file. Wall minutes, summed, are runs times the mean. CPU minutes are what each bench costs one core: for the whole VCO's rows, which ran 15 to 8 cores, the summed wall minutes times 8/15, an estimate from the share of a core that each run had; for the crossings and the core, which ran one run to a core, the summed wall minutes. The whole VCO's rows come to about 171 CPU minutes, the crossings 11 and the core 6. The same rows took 54 minutes on 2a060c7 on 8 cores of a machine whose runs were slower: the crossings' band and plan runs, unchanged and at the same load, took 62 and 46 s there against 38 and 27 s here. The specification's aim is 30 minutes; this one run is under it by under a minute, and the `ci_time` row of `signoff/pending` stays open until a second run confirms it.
 
-| Configuration | Bench | Runs | Mean | Longest | CPU minutes |
-|---|---|---|---|---|---|
-| vigtank | band (three transients) | 40 | 121 s | 164 s | 80.7 |
-| vigtank | plan (two transients) | 40 | 57 s | 72 s | 38.0 |
-| vigtank | model (four drives, two transients) | 40 | 53 s | 59 s | 35.3 |
-| vigtank | pnoise (two transients, 16 .noise runs, two AC runs) | 40 | 26 s | 32 s | 17.3 |
-| vigtank | landing (20 drives, 96 searches in Icarus) | 5 | 190 s | 211 s | 15.8 |
-| vigtank | filter (one transient, eight AC runs) | 10 | 21 s | 26 s | 3.5 |
-| vigtank | startup | 10 | 61 s | 85 s | 10.2 |
-| vigtank | ratings | 4 | 160 s | 176 s | 10.7 |
-| vigtank | imbalance | 20 | 33 s | 34 s | 11.0 |
-| vigtank | logic (Icarus: 120 searches and the reset test) | 1 | 17 s | 17 s | 0.3 |
-| vigtank | flow (stock OpenROAD flow, two OpenSTA corners) | 1 | 169 s | 169 s | 2.8 |
-| crossings | band | 6 | 104 s | 127 s | 10.4 |
-| crossings | plan | 15 | 58 s | 71 s | 14.5 |
-| crossings | prescaler | 3 | 6 s | 7 s | 0.3 |
-| vco_core | core (Magic's netlist, fingers unmerged) | 3 | 383 s | 489 s | 19.1 |
+| Configuration | Bench | Runs | Mean | Longest | Wall minutes, summed | CPU minutes |
+|---|---|---|---|---|---|---|
+| vigtank | band (three transients) | 40 | 85 s | 107 s | 56.6 | 30.2 |
+| vigtank | model (four drives, two transients) | 40 | 99 s | 112 s | 65.9 | 35.1 |
+| vigtank | plan (two transients) | 40 | 62 s | 79 s | 41.0 | 21.9 |
+| vigtank | wakeup (330 ns from rest and a 30 ns settled run) | 10 | 211 s | 231 s | 35.1 | 18.7 |
+| vigtank | pnoise (two transients, 16 .noise runs, two AC runs) | 40 | 49 s | 59 s | 32.8 | 17.5 |
+| vigtank | landing (20 drives, 96 searches in Icarus) | 5 | 362 s | 388 s | 30.2 | 16.1 |
+| vigtank | ratings (two ramps from rest with en cycled) | 4 | 329 s | 367 s | 22.0 | 11.7 |
+| vigtank | startup (from rest and a settled run) | 10 | 106 s | 140 s | 17.6 | 9.4 |
+| vigtank | imbalance | 20 | 34 s | 37 s | 11.3 | 6.0 |
+| vigtank | filter (one transient, eight AC runs) | 10 | 17 s | 24 s | 2.9 | 1.5 |
+| vigtank | powerdown (1.5 us with en low) | 5 | 6 s | 6 s | 0.5 | 0.3 |
+| vigtank | logic (Icarus: 120 searches, the dead-core searches and the reset test) | 1 | 19 s | 19 s | 0.3 | 0.2 |
+| vigtank | flow (stock OpenROAD flow, two OpenSTA corners) | 1 | 290 s | 290 s | 4.8 | 2.6 |
+| crossings | band | 6 | 38 s | 47 s | 3.8 | 3.8 |
+| crossings | plan | 15 | 27 s | 33 s | 6.9 | 6.9 |
+| crossings | prescaler | 3 | 6 s | 7 s | 0.3 | 0.3 |
+| vco_core | core (Magic's netlist, fingers unmerged) | 3 | 126 s | 158 s | 6.3 | 6.3 |
 
 ## Kit rules
 

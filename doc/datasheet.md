@@ -7,20 +7,19 @@ These are engineering notes. Each figure names the run that made it and whether 
 ## Blocks
 
 ```
-  vdd -- 29 ohm rppd, 20 pF -- Lf 1.2 nH, Q 8 (off-core) -- cs
-                                                            |
+  vdd -- header (en) -- 29 ohm rppd, 20 pF -- Lf 1.2 nH, Q 8 (off-core) -- cs
+           |  start-up assist across the rppd, on for a fixed time after en rises |
                  [pair: 2 x 96 x 10/0.5 um sg13_hv PMOS, gates crossed, wells on cs]
             tp --+------------------------------------------+-- tn
                  |  tank 2 nH, Q 10, tap at ground (off-core) |
                  [varactors: 2 x 90 x 5/0.5 um sg13_hv PMOS]  <- vtune, 10 pF bypass
                  [bank: 7 units 1:2:4, 12.4 um MIMs, sg13_hv NMOS switch] <- gate[2:0], bias[2:0]
                  [fixed MIM 6 um a node]
-                 [buffer: AC-coupled sg13_lv pair under sg13_lv cascodes] -> lo_p, lo_n
-                 [prescaler: limiter, 4 x TSPC /2] -> div16
-                 [band_select, sg13g2_stdcell] <- clk_ref, start, chan_mhz -> gate, bias, hold_vtune
+                 [buffer: AC-coupled sg13_lv pair under sg13_lv cascodes] -> lo_p, lo_n   (off with en low)
+                 [prescaler: limiter, 4 x TSPC /2] -> div16                              (static with en low)
+                 [band_select, sg13g2_stdcell] <- clk_ref, start, chan_mhz -> gate, bias, hold_vtune, error
 ```
-
-The drawn core (`vco_core`: pair, varactors, bank, fixed MIM and tuning bypass) is one Magic script, `layout/vco_core.tcl`. Its area is 24,631 um2, the sign-off's figure from `signoff run signoff/vco_core.toml`. The tank and filter inductors are lumped models outside it; the buffer and prescaler are schematics.
+The drawn core (`vco_core`: pair, varactors, bank, fixed MIM and tuning bypass) is one Magic script, `layout/vco_core.tcl`. Its area is 24,631 um2, the sign-off's figure from `signoff run signoff/vco_core.toml`. The tank and filter inductors are lumped models outside it; the feed, buffer and prescaler are schematics.
 
 ![Drawn core](layout_vco_core.png)
 
@@ -60,31 +59,53 @@ div16 runs at up to about 170 MHz and is counted in its own clock domain. The wi
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit eab9e43, at the five corners of the specification's limits: tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C), ff_cold and ff_hot (1.26 V, -40 and 85 C). "Extracted" means the extracted core with the buffer and prescaler schematics, the lumped tank and the filter model.
+Figures from `bash .ci/run` on a clean clone of commit 851abb5, at the five corners of the specification's limits: tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C), ff_cold and ff_hot (1.26 V, -40 and 85 C). "Extracted" means the extracted core with the feed, buffer and prescaler schematics, the lumped tank and the filter model. Every steady figure comes from a deck that starts settled and passes the drift test (frequency within 0.5 MHz, amplitude within 1 %, between the halves of its window); every start is judged from rest.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Lowest band at 1.0 V (code 7) | <= 2400 MHz | 2359.4 MHz | ss_cold | extracted |
-| Highest band at 0.2 V (code 0) | >= 2483.5 MHz | 2499.8 MHz | ff_hot | extracted |
-| Band overlap | >= 10 MHz | 32.5 MHz | ff_cold, code 6 | extracted |
-| KVCO, every band | 60 to 150 MHz/V | 71.4 to 102.9 MHz/V | ff_cold, ss_hot | extracted |
-| Differential peak amplitude | >= 600 mV | 1056 mV | ss_hot, code 7 | extracted |
-| Division by 16, whole VCO | 15.9 to 16.1 | 15.992 to 16.004 | every corner | extracted |
-| Power of core, buffer and prescaler | <= 16 mW | 15.17 mW | tt, code 7 | extracted |
-| Start-up to 90 %, 10 ns ramp, 1 mV seed | <= 50 ns | 47.9 ns | ss_hot, code 7 | extracted |
-| sg13_hv and sg13_lv device voltages | <= 3.3 V, <= 1.65 V | 1.93 V, 1.43 V | ff_cold | extracted |
-| Junction forward voltage | <= 0.3 V | 0.196 V | ff_cold | extracted |
-| Amplitude imbalance, 20 mismatch samples | <= 2 % | 0.079 % | tt | extracted |
-| Phase noise at 3 MHz | <= -122 dBc/Hz (stretch -126) | -136.7 dBc/Hz | ss_hot, code 7 | model estimate |
-| Model against the transistors at the tuning ends | <= 0.5 % | 0.179 % | ff_hot, code 7 | model and extracted |
-| Landing within a channel after the search | <= 20 MHz | 18.1 MHz | ss_hot | model with logic |
+| Lowest band at 1.0 V (code 7) | <= 2400 MHz | 2351.5 MHz | ss_cold | extracted |
+| Highest band at 0.2 V (code 0) | >= 2483.5 MHz | 2505.1 MHz | ff_hot | extracted |
+| Band overlap | >= 10 MHz | 32.9 MHz | ff_cold, code 6 | extracted |
+| KVCO, every band | 60 to 150 MHz/V | 72.2 to 100.4 MHz/V | ff_cold, ss_cold | extracted |
+| Differential peak amplitude | >= 600 mV | 1078 mV | ss_hot, code 7 | extracted |
+| Division by 16, whole VCO | 15.9 to 16.1 | 16.0 | every corner | extracted |
+| Power of core, buffer and prescaler | <= 16 mW | 14.74 mW | tt, code 7 | extracted |
+| Start-up to 90 %, 10 ns ramp from rest, en tied high, 1 mV seed | <= 50 ns | 28.0 ns | ss_hot, code 7 | extracted |
+| sg13_hv and sg13_lv device voltages | <= 3.3 V, <= 1.65 V | 2.53 V, 1.51 V | ff_cold, code 0 | extracted |
+| Junction forward voltage | <= 0.3 V | 0.196 V | ff_cold, code 7 | extracted |
+| Amplitude imbalance, 20 mismatch samples | <= 2 % | 0.103 % | tt | extracted |
+| Phase noise at 3 MHz | <= -122 dBc/Hz (stretch -126) | -136.4 dBc/Hz | ss_hot, code 7 | model estimate |
+| Model against the transistors at the tuning ends | <= 0.5 % | 0.176 % | ff_hot, code 7 | model and extracted |
+| Landing within a channel after the search | <= 20 MHz | 17.97 MHz | ss_hot | model with logic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | logic (Icarus) |
 | band_select routing DRC and antenna violations | 0, 0 | 0, 0 | | routed layout |
-| band_select setup and hold slack, 5 % derate | >= 0 | 3.385 ns, 0.099 ns | slow, fast | routed layout |
-| Core alone with its tank, DRC and LVS clean | >= 600 mV | 1074 mV | ss_hot, code 7 | extracted |
+| band_select setup and hold slack, 5 % derate | >= 0 | 3.009 ns, 0.119 ns | slow, fast | routed layout |
+| Core alone with its tank, DRC and LVS clean | >= 600 mV | 1078 mV | ss_hot, code 7 | extracted |
+| Power-down supply current (project rows) | <= 1 uA at tt, <= 10 uA | 0.033 uA at tt, 2.82 uA | ff_hot | extracted |
+| Wake-up to 90 % from en, first rise and after 20 ns off (project row) | <= 50 ns | 12.4 ns | ss_hot, code 7 | extracted |
+| Band step at 0.6 V in the channels (project row) | <= 36 MHz | 36.88 MHz | ss_hot, code 3 | extracted, unmet |
 | 2f0 filter resonance at cs (project row) | 4.6 to 5.2 GHz | none between 3.46 and 7.82 GHz | every corner | extracted, unmet |
 
-The crossings of the specification's ranges that the locked corners leave out (slow transistors with low cap_cmim, fast with high) miss the coverage rows by up to 33 MHz and the edge bands at 0.6 V by up to 63 MHz; they are run in `signoff/crossings.toml` and listed in `signoff/pending` with their figures.
+The crossings of the specification's ranges that the locked corners leave out (slow transistors with low cap_cmim, fast with high) miss the lowest band at 1.0 V by up to 28 MHz, the edge bands at 0.6 V by up to 52 MHz and the step by up to 3.8 MHz; they are run in `signoff/crossings.toml` and listed in `signoff/pending` with their figures.
+
+## Modes
+
+en high runs the VCO; en low powers it down. en may be tied to vdd, and the VCO then starts with the supply.
+
+| Figure | Value | Corner | Source |
+|---|---|---|---|
+| Supply current with en low | 0.033 uA (tt), 0.055 uA (ss_hot), 2.82 uA (ff_hot) | | extracted, powerdown bench |
+| Start-up from a 10 ns supply ramp, en tied high, t90 | 12.6 to 28.0 ns | ff_cold code 0 to ss_hot code 7 | extracted, startup bench |
+| Wake-up from en through 1 kohm, t90, worse of the first rise and the rise after 20 ns off | 3.8 to 12.4 ns | ff_cold code 0 to ss_hot code 7 | extracted, wakeup bench |
+| Start-up assist, on after en rises | 43.7 ns (ff_hot), 72.1 ns (tt), 86.0 ns (ss_hot), 113.2 ns (ss_cold) | | extracted, wakeup bench |
+
+All from the run on 851abb5 above. The powerdown bench starts every node that a stopped block leaves floating at mid-supply, where its gates conduct hardest, and reads the current over the last 200 ns of 1.5 us; a current that still moves by more than 1 % of its reading (or 1 nA) over that window voids the figure. The wakeup bench starts from rest with en low, raises en after 100 ns, when the off bits' switch nodes have settled, drops it for 20 ns once the assist has run out, and raises it again; the amplitude it aims at is that of a settled run.
+
+- **Supply switch** (`xschem/vco_feed.sch`). A 960/0.13 um sg13_lv PMOS header (96 fingers) in series with the 29 ohm rppd feed drops at most 30 mV at 10 mA at ss_hot. Its gate swings 0 to vdd only, so an lv device serves. A local inverter drives it, so the header sees vdd levels whatever drives en; its weak pull-down turns the header on over about 3 ns, which softens the inrush into the 20 pF bypass.
+- **Start-up assist.** A 400/0.13 um sg13_lv PMOS (40 fingers) across the rppd gives the pair the 0.26 V that the rppd drops at tt, while a timer runs: 83 kohm of rhigh (0.5 x 28 um) from en into a 1 pF MIM (26 x 26 um), read by two inverters. The timer charges from en, not vdd, so power-down draws nothing through it, and it runs when en is tied high and vdd ramps. It lasts at least 2.7 times the start that it carries at every corner (43.7 ns against 15.8 ns at ff_hot, 86.0 ns against 28.0 ns at ss_hot). A 2/0.13 um NMOS discharges the timer in about 3 ns while en is low, so a short power-down is followed by an assisted start (the wakeup bench's second rise).
+- **Buffer.** An 8/0.13 um header cuts its bias mirror's 13 kohm feed, and a 1/0.13 um NMOS pulls the bias, and through the 10 kohm gate feeds both input gates, to vss.
+- **Prescaler.** An 8/0.13 um header cuts the limiter's bias divider, so the limiter's output, the first stage's clock, rests low, and each TSPC stage holds qb at vdd; div16 rests low. No node is left to float toward mid-supply.
+- **Band search.** A counting window that reads under 2000 MHz, as en low gives, ends the search with error raised, done low and the code put back (Calibration, above).
 
 ## Model
 
@@ -101,13 +122,13 @@ The model (`vigtank/model.py`) gives frequency, amplitude and phase noise at a c
 
 ![Model amplitude](model_amplitude.png)
 
-These curves are the record `doc/runs/model_curves.txt` (`make doc/runs/model_curves.txt`, model at each corner).
+These curves are the record `doc/runs/model_curves.txt` (`make doc/runs/model_curves.txt`, model at each corner), made on eab9e43, before the header, the assist and the buffer's and prescaler's power-down devices; with them the model at tt, code 7, 0.6 V reads 5.3 MHz higher (`doc/runs/integration.txt`, remade on 851abb5, against its version of eab9e43).
 
 ## Start-up
 
 ![Start-up at ss_hot, code 7](startup.png)
 
-The slowest start is in code 7 at ss_hot, from a 1 mV differential seed at the start of a 10 ns supply ramp (`make doc/startup.png`, extracted core).
+The slowest start is in code 7 at ss_hot, from rest, with en tied high and a 1 mV differential seed at the start of a 10 ns supply ramp; the assist runs through the start (`make doc/startup.png` on 2a060c7, extracted core). It reaches 90 % of the settled amplitude in 28.0 ns (run on 851abb5).
 
 ## Phase noise and the 2f0 filter
 
@@ -123,13 +144,13 @@ The running core does not show the filter's sharp resonance at 2f0. The conducti
 |---|---|---|
 | 0.18 um CMOS, 1.8 V | SG13G2 sg13_hv devices at 1.2 V | The transceiver's supply. The pair's gates and drains swing below ground and the varactors see about 2.1 V gate to well, so both use the 3.3 V devices, with L of 0.5 um where the kit states that rating. |
 | Tuning 2.28 to 2.55 GHz from one varactor band over 0 to 1.8 V | Eight bands of a 3-bit cap_cmim bank, each tuned over 0.2 to 1.0 V | A tail-less core's current and capacitance spread too far over corners for one band at 1.2 V; the bank and a counting search put a band on every channel. |
-| No tail source, current set by the pair | No tail source, 29 ohm rppd feed bypassed by 20 pF | Without it the core drew 11 mA at tt. rppd, because an rsil feed starved the core at ss_hot. |
+| No tail source, current set by the pair | No tail source, 29 ohm rppd feed bypassed by 20 pF, behind an sg13_lv header, with a timed start-up assist across the rppd | Without the rppd the core drew 11 mA at tt. rppd, because an rsil feed starved the core at ss_hot. The header powers the VCO down between packets, and the assist starts the core with the rppd's drop removed, so start-up no longer sets the core's steady current. |
 | 2f0 filter resonating with the cs capacitance | Lf 1.2 nH, Q 8, lumped | In the running core no Lf resonates at 2f0 (above). 1.2 nH still cuts the pair's 2f0 current to a third or less. |
 | On-chip tank inductor | Lumped 2 nH, Q 10 tank outside the core | The specification's tank model. |
 | No output stage | Cascoded open-drain buffer into the mixer model, TSPC /16 prescaler | The mixer needs 0.4 V a side, and the search counts div16. |
-| -138.5 dBc/Hz at 3 MHz, 7 mW | -136.7 dBc/Hz at 3 MHz at the worst corner (model estimate), 15.2 mW with buffer and prescaler at tt | The lumped tank has a Q of 10, and the supply of 1.2 V allows less swing for the same tank loss; the buffer and prescaler add about 3.7 mW. |
+| -138.5 dBc/Hz at 3 MHz, 7 mW | -136.4 dBc/Hz at 3 MHz at the worst corner (model estimate), 14.7 mW with buffer and prescaler at tt | The lumped tank has a Q of 10, and the supply of 1.2 V allows less swing for the same tank loss; the buffer and prescaler add about 3.7 mW. |
 
 ## Limits of this datasheet
 
-- The buffer and prescaler are not drawn, so their figures come from their schematics. band_select is routed by the stock flow, but its LVS is not run, because the flow's `make lvs` does not compare anything as installed.
+- The feed, buffer and prescaler are not drawn, so their figures come from their schematics. band_select is routed by the stock flow, but its LVS is not run, because the flow's `make lvs` does not compare anything as installed.
 - Rows still unmet, with their best figures and the three attempts behind each, are listed in `signoff/pending` and `doc/failures.md`.
