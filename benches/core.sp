@@ -8,7 +8,7 @@ vigtank core: the drawn core with its tank, filter, feed and buffer, band code 7
 .include ../build/netlist/vco_buffer.spice
 .include ../spice/mixer_load.spice
 
-* SUPPLY, 10 NS RAMP
+* SUPPLY, AT ITS LEVEL FROM t = 0
 vsup vsrc 0 dc {vdd}
 rsup vsrc vdd 0.1
 

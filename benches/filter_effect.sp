@@ -3,14 +3,14 @@ vigtank filter_effect: tank amplitude, core supply and the pair's 2f0 current, w
 .include ../build/netlist/vco_buffer.spice
 .include ../spice/mixer_load.spice
 
-.param code=0 step=0 vt=0.6 bypassed=0 rest=1
+.param code=0 step=0 vt=0.6 bypassed=0 rest=0
 .include controls.inc
 
-* SUPPLIES, 10 NS RAMPS
+* SUPPLIES, AT THEIR LEVEL FROM t = 0
 * The buffer has its own supply, so that vsup carries the core alone.
-vsup vsrc 0 dc {vdd} pwl(0 0 10n {vdd})
+vsup vsrc 0 dc {vdd}
 rsup vsrc vdd 0.1
-vbuf buf_src 0 dc {vdd} pwl(0 0 10n {vdd})
+vbuf buf_src 0 dc {vdd}
 rbuf buf_src vdd_buf 0.1
 
 * OSCILLATOR, AS IN VCO_OSCILLATOR WITH A SENSE SOURCE AT THE PAIR
@@ -30,14 +30,31 @@ rtie feed cs {1m + (1 - bypassed)*1T}
 xbuf tp tn lo_p lo_n vdd_buf vdd_buf 0 vco_buffer
 xmix lo_p lo_n vdd_buf mixer_load
 
-.ic v(tp)=0.5m v(tn)=-0.5m
+* SETTLED START
+* As in the steady decks of the whole VCO (settled.inc, whose node names
+* follow its xvco instance): the operating point with the bank's switch nodes
+* at their bits' bias and the assist's timer run out, then a 1 pC kick across
+* the tank. With bypassed=1 the operating point has cs on the feed node.
+.option rshunt=1e12
+.ic v(vdd)={vdd} v(vdd_buf)={vdd} v(vtune)={vt}
+.ic v(gate0)={b0*vdd} v(gate1)={b1*vdd} v(gate2)={b2*vdd}
+.ic v(bias0)={(1-b0)*vdd} v(bias1)={(1-b1)*vdd} v(bias2)={(1-b2)*vdd}
+.ic v(xcore.xbit0_sw_p)={(1-b0)*vdd} v(xcore.xbit0_sw_n)={(1-b0)*vdd}
+.ic v(xcore.xbit1a_sw_p)={(1-b1)*vdd} v(xcore.xbit1a_sw_n)={(1-b1)*vdd}
+.ic v(xcore.xbit1b_sw_p)={(1-b1)*vdd} v(xcore.xbit1b_sw_n)={(1-b1)*vdd}
+.ic v(xcore.xbit2a_sw_p)={(1-b2)*vdd} v(xcore.xbit2a_sw_n)={(1-b2)*vdd}
+.ic v(xcore.xbit2b_sw_p)={(1-b2)*vdd} v(xcore.xbit2b_sw_n)={(1-b2)*vdd}
+.ic v(xcore.xbit2c_sw_p)={(1-b2)*vdd} v(xcore.xbit2c_sw_n)={(1-b2)*vdd}
+.ic v(xcore.xbit2d_sw_p)={(1-b2)*vdd} v(xcore.xbit2d_sw_n)={(1-b2)*vdd}
+.ic v(xfeed.timer)={vdd} v(xfeed.assist_g)={vdd}
+ikick tn tp pwl(0 0 20p 10m 120p 10m 140p 0)
 .option method=gear reltol=1e-4 vntol=1n
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(tp) v(tn) v(cs) i(vsup) i(vsense)
-tran 5p 80n 0 5p uic
+tran 5p 30n 0 5p
 wrdata effect.txt v(tp) v(tn) v(cs) i(vsup) i(vsense)
 .endc
 .end

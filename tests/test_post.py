@@ -44,3 +44,39 @@ def test_core_that_does_not_oscillate_fails(tmp_path):
 def test_core_without_its_table_fails(tmp_path):
     with pytest.raises(MeasureError):
         post.core(tmp_path)
+
+
+def write_budget(folder, amplitude, currents, stop=30e-9, step=2e-12):
+    time = np.arange(0.0, stop, step)
+    swing = amplitude(time) * np.sin(2 * np.pi * F0 * time) / 2
+    columns = [time, swing, -swing] + [np.full_like(time, -current) for current in currents]
+    lines = ["time v(tp) v(tn) i(vcore) i(vbuf) i(vpre)"]
+    lines += [" ".join(f"{value:.9g}" for value in row) for row in np.column_stack(columns)]
+    (folder / "budget.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_budget_splits_the_power_by_block(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_budget(tmp_path, lambda t: 1.4 + 0 * t, (9e-3, 2.5e-3, 0.2e-3))
+    post.budget(tmp_path)
+    found = figures(capsys)
+    assert found["core_mw"] == pytest.approx(10.8, rel=1e-3)
+    assert found["buffer_mw"] == pytest.approx(3.0, rel=1e-3)
+    assert found["prescaler_mw"] == pytest.approx(0.24, rel=1e-3)
+    assert found["total_mw"] == pytest.approx(14.04, rel=1e-3)
+    assert found["amp_mv"] == pytest.approx(1400, rel=0.01)
+    assert found["f0_mhz"] == pytest.approx(2400, rel=1e-4)
+
+
+def test_budget_of_a_growing_swing_is_void(tmp_path, monkeypatch):
+    # 1.2 V growing by 10 % over the 20 ns window: the amplitude moves by about 5 % between its halves.
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_budget(tmp_path, lambda t: 1.2 * (1 + 0.1 * (t - 10e-9) / 20e-9), (9e-3, 2.5e-3, 0.2e-3))
+    with pytest.raises(MeasureError):
+        post.budget(tmp_path)
+
+
+def test_budget_without_its_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(MeasureError):
+        post.budget(tmp_path)

@@ -179,6 +179,22 @@ def filter_effect(folder):
     figure("cs_mean_v", measure.mean(time, table["v(cs)"], start))
 
 
+def budget(folder):
+    """Power of the core, the buffer and the prescaler, each on its own supply, with the core settled."""
+    table = waveform.read_table(folder / "budget.txt")
+    time = table["time"]
+    start = time[-1] - STEADY_WINDOW
+    vdd = setting("vdd")
+    amplitude, f0 = steady(time, table["v(tp)"] - table["v(tn)"])
+    powers = {}
+    for block, source in (("core", "vcore"), ("buffer", "vbuf"), ("prescaler", "vpre")):
+        powers[block] = measure.mean_power(time, table[f"i({source})"], vdd, start) * 1e3
+        figure(f"{block}_mw", powers[block])
+    figure("total_mw", sum(powers.values()))
+    figure("amp_mv", amplitude * 1e3)
+    figure("f0_mhz", f0 / 1e6)
+
+
 def ratings(folder):
     vectors = waveform.read_raw(folder / "ratings.raw")
     time = vectors["time"]
@@ -233,7 +249,7 @@ def core(folder):
 
 
 BENCHES = {"core": core, "band": band, "plan": plan, "filter": filter_resonance, "filter_effect": filter_effect,
-           "ratings": ratings, "buffer": buffer, "prescaler": prescaler, "imbalance": imbalance}
+           "budget": budget, "ratings": ratings, "buffer": buffer, "prescaler": prescaler, "imbalance": imbalance}
 
 
 def main(argv):
