@@ -69,28 +69,28 @@ Every unmet row stands in `signoff/pending`, with its figure and reason. Design 
 
 ## Budgets
 
-The architecture sets budgets below the specification's limits for the second build and its revision for the product. The figures are from the sign-off run above and from the records in `doc/runs/`, each made by the make target of the same name, on the extracted core unless the record says otherwise. The records `budget.txt`, `loopgain.txt`, `filter_sizing.txt` and `startup_tolerance.txt` were made on b8b0780, and `crossings.txt` and `model_curves.txt` on eab9e43, before the header, the assist and the settled decks; they are remade on the drawn macro in the issue that rebalances the power. `integration.txt` was remade on 851abb5.
+The architecture sets budgets below the specification's limits for the second build and its revision for the product. The figures are from the sign-off run above and from the records in `doc/runs/`, each made by the make target of the same name, on the extracted core unless the record says otherwise. Every record but `integration.txt` (remade on 851abb5) was remade on a0b02d3, with the header, the assist, the power-down devices and the settled decks; the records of steady figures (`budget.txt`, `filter_effect.txt`, `crossings.txt`) start settled and pass the drift test. They are remade again on the drawn macro in the issue that rebalances the power.
 
 | Budget | Aim | Today | Where from |
 |---|---|---|---|
 | Edge bands at 0.6 V, locked corners | f(0) >= 2462, f(7) <= 2420 MHz | 2474.7 (ff_hot), 2395.5 MHz (ss_cold) | sign-off run |
-| Edge bands at 0.6 V, crossings | as above | 2454.9 (ff_hot_mimhigh), 2471.5 MHz (ss_cold_mimlow); the supply crossings meet both | sign-off run (`doc/runs/crossings.txt` is the unsettled record of eab9e43) |
+| Edge bands at 0.6 V, crossings | as above | 2454.9 (ff_hot_mimhigh), 2471.5 MHz (ss_cold_mimlow); the supply crossings meet both | sign-off run, and `doc/runs/crossings.txt` (a0b02d3), which reads the same |
 | Band step at 0.6 V in the codes that reach the channels | <= 36 MHz | up to 36.88 (locked, ss_hot from code 3), 37.77 (ss_cold_hv), 39.75 MHz (ff_cold_mimhigh) | sign-off run |
-| Centre spread at 0.6 V, code 4 | about 200 MHz | 142.6 MHz over the locked corners (2502.4 at ss_cold to 2359.7 at ff_hot); 256 MHz with the crossings on eab9e43, before the settled reading | sign-off run, and `signoff sim signoff/crossings.toml plan --at code=4` run once on eab9e43 |
+| Centre spread at 0.6 V, code 4 | about 200 MHz | 142.6 MHz over the locked corners (2502.4 at ss_cold to 2359.7 at ff_hot); 247.9 MHz with the crossings (2558.3 at ss_cold_mimlow to 2310.4 at ff_hot_mimhigh), settled | sign-off run, and `signoff sim signoff/crossings.toml plan --at code=4` run once on a0b02d3 |
 | Coverage margin | >= 10 MHz locked, >= 0 at crossings | 21.6 MHz (cover_high, ff_hot) and 48.5 MHz (cover_low, ss_cold); +1.4 (cover_high, ff_hot_mimhigh) and -27.6 MHz (cover_low, ss_cold_mimlow) at the cap_cmim crossings | sign-off run |
-| Start-up t90 from the supply ramp and from en, codes 0 and 7, every locked corner | <= 35 ns | 28.0 ns from the ramp and 12.4 ns from en, both at ss_hot, code 7 | sign-off run (startup and wakeup); `doc/runs/startup_tolerance.txt` showed under 0.2 ns of movement with tolerances ten times tighter on b8b0780, before the assist |
+| Start-up t90 from the supply ramp and from en, codes 0 and 7, every locked corner | <= 35 ns | 28.0 ns from the ramp and 12.4 ns from en, both at ss_hot, code 7 | sign-off run (startup and wakeup); `doc/runs/startup_tolerance.txt` (a0b02d3, with the assist) moves t90 by under 0.01 ns with reltol and vntol ten times tighter, codes 0 and 7 at ss_cold and ss_hot |
 | Start-up assist, shortest against the start it carries | outlasts the growth with margin | 43.7 ns at ff_hot (start 15.8 ns there), 86.0 ns at ss_hot (start 28.0 ns), 113.2 ns at ss_cold | sign-off run (wakeup's assist_ns, startup's t90) |
 | Power-down current | <= 1 uA at tt, <= 10 uA every corner | 0.033 uA at tt, 2.82 uA at ff_hot | sign-off run (powerdown) |
-| Power at tt | core <= 11 mW, total <= 14.5 mW | total 14.22 to 14.74 mW, over by up to 0.24 mW; the split by block, core 10.8 to 11.7 mW, is the record of b8b0780, before the header | sign-off run, `doc/runs/budget.txt` |
-| Buffer current at tt, mixer load included | <= 2 mA | 2.65 mA on its bench, 2.7 to 2.9 mA in the VCO | `doc/runs/crossings.txt`, `doc/runs/budget.txt` |
-| Prescaler power at tt | <= 1.5 mW | 0.26 to 0.28 mW | `doc/runs/budget.txt` |
+| Power at tt | core <= 11 mW, total <= 14.5 mW | total 14.22 to 14.74 mW in the sign-off run, over by up to 0.24 mW; by block from a settled start (a0b02d3), core 10.54 (code 0) to 11.28 mW (code 7, over by 0.28 mW), total 14.25 to 14.73 mW | sign-off run, `doc/runs/budget.txt` |
+| Buffer current at tt, mixer load included | <= 2 mA | 2.65 mA on its bench at tt for 0.7 V of tank swing a node (`doc/runs/crossings.txt`), 2.66 (code 7) to 2.85 mA (code 0) in the VCO (3.19 to 3.42 mW at 1.2 V) | `doc/runs/crossings.txt`, `doc/runs/budget.txt` |
+| Prescaler power at tt | <= 1.5 mW | 0.26 (code 7) to 0.28 mW (code 0) | `doc/runs/budget.txt` |
 | Differential peak amplitude at tt | 1.3 to 1.5 V | 1.41 to 1.65 V, over in the upper bands | sign-off run |
 | KVCO at tt | 75 to 120 MHz/V | 83.0 to 91.5 MHz/V | sign-off run |
-| Buffer output at each node | >= 0.4 V peak | 424 mV at ss_hot; at least 406 mV on the buffer bench at every crossing for 0.45 V of tank swing a node | sign-off run, `doc/runs/crossings.txt` |
+| Buffer output at each node | >= 0.4 V peak | 424 mV at ss_hot; at least 405 mV on the buffer bench at every crossing for 0.45 V of tank swing a node | sign-off run, `doc/runs/crossings.txt` |
 | Junction forward voltage | <= 0.28 V at every corner and crossing | 0.196 V (ratings, with the assist on the ramp and en cycled); 0.194 V on the prescaler bench at the crossings | sign-off run |
-| 2f0 filter, running state | 4.6 to 5.2 GHz | no resonance there; the filter cuts the pair's 2f0 current from 3.8 to 0.6 mA (code 0) and 4.1 to 1.3 mA (code 7) at tt | `doc/runs/filter_sizing.txt`, `doc/runs/filter_effect.txt` |
+| 2f0 filter, running state | 4.6 to 5.2 GHz | no resonance there; the filter cuts the pair's 2f0 current from 3.65 to 0.62 mA (code 0) and 4.27 to 1.33 mA (code 7) at tt, settled (a0b02d3), for 7 % of amplitude | `doc/runs/filter_sizing.txt`, `doc/runs/filter_effect.txt` |
 | Wiring of the drawn core | <= 60 fF a tank node, <= 40 fF on cs, tp and tn within 5 % | Magic finds 430 and 431 fF on tp and tn and 446 fF on cs, of which about 100 fF a node is drawn wiring and the rest the devices' own gate-to-well and strip coupling; tp and tn 0.3 % apart | the extraction in `make extracted` |
-| Pair loop gain at ss_hot, code 7 | >= 1.5 | 1.43 on the schematic leaves, a reference only (see `doc/failures.md`) | `doc/runs/loopgain.txt` |
+| Pair loop gain at ss_hot, code 7 | >= 1.5 | 1.40 on the schematic leaves with the header in the feed (a0b02d3), a reference only: the assist carries the start (see `doc/failures.md`) | `doc/runs/loopgain.txt` |
 
 The crossings are run by `signoff/crossings.toml` in CI and recorded in `doc/runs/crossings.txt`. cap_cmim's 20 % between its two corners does not follow the transistors, so at the crossings of slow transistors with low MIM and fast transistors with high MIM the plan moves by about 3 % more than the span from code 0 to code 7 can take while the steps at the locked corners stay within the landing budget. Those rows stay listed after three recorded attempts.
 

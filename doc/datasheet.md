@@ -84,7 +84,7 @@ Figures from `bash .ci/run` on a clean clone of commit 851abb5, at the five corn
 | Power-down supply current (project rows) | <= 1 uA at tt, <= 10 uA | 0.033 uA at tt, 2.82 uA | ff_hot | extracted |
 | Wake-up to 90 % from en, first rise and after 20 ns off (project row) | <= 50 ns | 12.4 ns | ss_hot, code 7 | extracted |
 | Band step at 0.6 V in the channels (project row) | <= 36 MHz | 36.88 MHz | ss_hot, code 3 | extracted, unmet |
-| 2f0 filter resonance at cs (project row) | 4.6 to 5.2 GHz | none between 3.46 and 7.82 GHz | every corner | extracted, unmet |
+| 2f0 filter resonance at cs (project row) | 4.6 to 5.2 GHz | none between 3.44 and 7.82 GHz (`doc/runs/filter_sizing.txt`, a0b02d3) | every corner | extracted, unmet |
 
 The crossings of the specification's ranges that the locked corners leave out (slow transistors with low cap_cmim, fast with high) miss the lowest band at 1.0 V by up to 28 MHz, the edge bands at 0.6 V by up to 52 MHz and the step by up to 3.8 MHz; they are run in `signoff/crossings.toml` and listed in `signoff/pending` with their figures.
 
@@ -122,7 +122,7 @@ The model (`vigtank/model.py`) gives frequency, amplitude and phase noise at a c
 
 ![Model amplitude](model_amplitude.png)
 
-These curves are the record `doc/runs/model_curves.txt` (`make doc/runs/model_curves.txt`, model at each corner), made on eab9e43, before the header, the assist and the buffer's and prescaler's power-down devices; with them the model at tt, code 7, 0.6 V reads 5.3 MHz higher (`doc/runs/integration.txt`, remade on 851abb5, against its version of eab9e43).
+These curves are the record `doc/runs/model_curves.txt` (`make doc/runs/model_curves.txt`, model at each corner), made on a0b02d3, with the header, the assist and the power-down devices of the buffer and prescaler; the model at tt, code 7, 0.6 V reads 2339.0 MHz there, as in `doc/runs/integration.txt` (remade on 851abb5) at the default drive and step.
 
 ## Start-up
 
@@ -134,7 +134,7 @@ The slowest start is in code 7 at ss_hot, from rest, with en tied high and a 1 m
 
 ![Phase-noise estimate with and without the filter](pnoise_filter.png)
 
-The record `doc/runs/pnoise_filter.txt` (`make doc/runs/pnoise_filter.txt`, model estimate at tt, extracted core) compares the estimate with the filter and with cs tied to the bypassed feed node. The filter buys about 3 dB in code 0 and 2 dB in code 7 at 3 MHz. Without it, the pair's share of the noise rises from about 37 % (code 7) to 76 to 83 %.
+The record `doc/runs/pnoise_filter.txt` (`make doc/runs/pnoise_filter.txt`, model estimate at tt, extracted core) compares the estimate with the filter and with cs tied to the bypassed feed node. Remade on a0b02d3, it gives the filter 3.2 dB in code 0 and 2.0 dB in code 7 at 3 MHz (-140.0 against -136.9 and -139.6 against -137.5 dBc/Hz at the worse tuning end). Without it, the pair's share of the noise, which the pnoise run prints for each tuning end, rises from 36 to 37 % to 74 to 83 %.
 
 The running core does not show the filter's sharp resonance at 2f0. The conducting pair device ties cs to the tank through about 0.1 S, so the cycle-averaged susceptance at cs stays near zero from 3 to 5 GHz whatever Lf is. The filter row is listed as unmet (`doc/failures.md`).
 
@@ -148,7 +148,7 @@ The running core does not show the filter's sharp resonance at 2f0. The conducti
 | 2f0 filter resonating with the cs capacitance | Lf 1.2 nH, Q 8, lumped | In the running core no Lf resonates at 2f0 (above). 1.2 nH still cuts the pair's 2f0 current to a third or less. |
 | On-chip tank inductor | Lumped 2 nH, Q 10 tank outside the core | The specification's tank model. |
 | No output stage | Cascoded open-drain buffer into the mixer model, TSPC /16 prescaler | The mixer needs 0.4 V a side, and the search counts div16. |
-| -138.5 dBc/Hz at 3 MHz, 7 mW | -136.4 dBc/Hz at 3 MHz at the worst corner (model estimate), 14.7 mW with buffer and prescaler at tt | The lumped tank has a Q of 10, and the supply of 1.2 V allows less swing for the same tank loss; the buffer and prescaler add about 3.7 mW. |
+| -138.5 dBc/Hz at 3 MHz, 7 mW | -136.4 dBc/Hz at 3 MHz at the worst corner (model estimate), 14.7 mW with buffer and prescaler at tt | The lumped tank has a Q of 10, and the supply of 1.2 V allows less swing for the same tank loss; the buffer and prescaler add 3.45 to 3.70 mW at tt (`doc/runs/budget.txt`, settled, on a0b02d3). |
 
 ## Limits of this datasheet
 

@@ -160,7 +160,7 @@ Figures are from the schematic unless said otherwise.
 
 - Symptom: on the re-centred extracted core (pair 96 units, fixed MIM, cascoded buffer) the running node at cs still has no resonance between 4.6 and 5.2 GHz: with 1.2 nH its susceptance turns capacitive at 2.73 to 3.46 GHz at some corners and codes and at 7.82 to 8.48 GHz at the others, and the sizing record (`doc/runs/filter_sizing.txt`, every Lf from 0.3 to 2 nH at the five locked corners, codes 0 and 7) finds no Lf that puts every corner and code inside 4.6 to 5.2 GHz.
 - Cause: as in attempt 2. The larger pair loads cs with more conductance, not less.
-- Fix: none. The row stays in `signoff/pending` after three attempts. What the filter does is recorded in `doc/runs/filter_effect.txt`: at tt it cuts the pair's 2f0 current from 3.8 to 0.6 mA at code 0 and from 4.1 to 1.3 mA at code 7, at a cost of about 7 % of amplitude.
+- Fix: none. The row stays in `signoff/pending` after three attempts. What the filter does is recorded in `doc/runs/filter_effect.txt`: at tt it cuts the pair's 2f0 current from 3.65 to 0.62 mA at code 0 and from 4.27 to 1.33 mA at code 7, at a cost of about 7 % of amplitude (remade from a settled start on a0b02d3; the unsettled record of b8b0780 read 3.8 to 0.6 and 4.1 to 1.3 mA).
 
 ## Frequency plan at the MIM crossings, attempt 1
 
