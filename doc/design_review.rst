@@ -102,8 +102,8 @@ built* (the part does not exist yet, listed in ``signoff/pending``).
      - Each deck at one corner within 4 minutes on one thread, the whole
        sign-off within 30 minutes; times recorded.
      - Times per bench in ``README.md``, and the CI log
-     - open: 29 minutes in all on 8 cores on a clean clone of 851abb5, under
-       the 30 minute aim by under a minute in one run (44 to 47 minutes on
+     - open: 29 minutes in all on 8 cores on a clean clone of 851abb5 and 33
+       on 753f539 with the same benches, against the 30 minute aim (44 to 47 minutes on
        9cde416 and eab9e43, 54 on 2a060c7 on a slower machine); the record
        below is of eab9e43, when CI was over
        the 30 minute aim and within the 120 minute limit of the project's
@@ -296,6 +296,6 @@ built* (the part does not exist yet, listed in ``signoff/pending``).
        fault's five landing reruns run together.
      - the README's bench times, and the ``ci_time`` row of
        ``signoff/pending`` against the specification's 30 minutes
-     - covered for the issue's 45 minutes: 29 minutes on 851abb5 (54 on
-       2a060c7, on a machine with slower runs, before the schedule); open
-       against 30 until a second run confirms it
+     - covered for the issue's 45 minutes: 29 minutes on 851abb5 and 33 on
+       753f539 (54 on 2a060c7, on a machine with slower runs, before the
+       schedule); open against 30, which the second run missed

@@ -29,7 +29,7 @@ The drawn core is 24,631 um2 (`signoff run signoff/vco_core.toml`, the sign-off'
 
 ## Results
 
-Figures are from `bash .ci/run` on a clean clone of commit 851abb5 on 2026-12-25 with an empty HOME (29 minutes on 8 cores), at the five corners of the specification's limits. Every transistor row is simulated on the extracted core (Magic's extraction of `layout/vco_core.tcl`, fingers merged), with the feed, buffer, prescaler, tank and filter from their schematics and models; the sign-off's table calls such runs "on the schematic" because the feed, buffer and prescaler have no layout. Model rows come from the model built in the same run on describing-function runs of the extracted core at that corner. Every steady figure is read from a deck that starts settled and passes the drift test (frequency within 0.5 MHz and amplitude within 1 % between the two halves of its window); every start is judged from rest. The worst corner is given.
+Figures are from `bash .ci/run` on a clean clone of commit 851abb5 on 2026-12-25 with an empty HOME (29 minutes on 8 cores), and the same run on a clean clone of 753f539 on 2026-12-26 (33 minutes) read every row's figure the same, at the five corners of the specification's limits. Every transistor row is simulated on the extracted core (Magic's extraction of `layout/vco_core.tcl`, fingers merged), with the feed, buffer, prescaler, tank and filter from their schematics and models; the sign-off's table calls such runs "on the schematic" because the feed, buffer and prescaler have no layout. Model rows come from the model built in the same run on describing-function runs of the extracted core at that corner. Every steady figure is read from a deck that starts settled and passes the drift test (frequency within 0.5 MHz and amplitude within 1 % between the two halves of its window); every start is judged from rest. The worst corner is given.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -148,7 +148,7 @@ Design records that are too long or too special for CI are make targets whose ou
 
 From the `bash .ci/run` above on 8 cores, which took 29 minutes (1747 s): under a minute for setup, tests and extraction (the Debian packages were already installed), 3 for `signoff/crossings.toml` and `signoff/vco_core.toml` side by side on four cores each, 23 for the rows of `signoff/vigtank.toml` and 3 for its planted faults. The Makefile's `signoff` target sets that schedule. The whole VCO's configuration runs 15 runs at once on the 8 cores, because the sign-off shares its cores evenly among the three planted faults and the bank fault reruns landing at five corners: with 15 they run together, where 8 gave them two cores and three rounds (14 of the 54 minutes of the run on 2a060c7). While the rows run, 15 single-thread runs share 8 cores with no loss of throughput, but each run's wall time then stretches by about 15/8.
 
-Mean and Longest are the wall time of one run, from its first to its last file. Wall minutes, summed, are runs times the mean. CPU minutes are what each bench costs one core: for the whole VCO's rows, which ran 15 to 8 cores, the summed wall minutes times 8/15, an estimate from the share of a core that each run had; for the crossings and the core, which ran one run to a core, the summed wall minutes. The whole VCO's rows come to about 171 CPU minutes, the crossings 11 and the core 6. The same rows took 54 minutes on 2a060c7 on 8 cores of a machine whose runs were slower: the crossings' band and plan runs, unchanged and at the same load, took 62 and 46 s there against 38 and 27 s here. The specification's aim is 30 minutes; this one run is under it by under a minute, and the `ci_time` row of `signoff/pending` stays open until a second run confirms it.
+Mean and Longest are the wall time of one run, from its first to its last file. Wall minutes, summed, are runs times the mean. CPU minutes are what each bench costs one core: for the whole VCO's rows, which ran 15 to 8 cores, the summed wall minutes times 8/15, an estimate from the share of a core that each run had; for the crossings and the core, which ran one run to a core, the summed wall minutes. The whole VCO's rows come to about 171 CPU minutes, the crossings 11 and the core 6. The same rows took 54 minutes on 2a060c7 on 8 cores of a machine whose runs were slower: the crossings' band and plan runs, unchanged and at the same load, took 62 and 46 s there against 38 and 27 s here. The specification's aim is 30 minutes. This run was under it by under a minute; a second run, on a clean clone of 753f539 with the same benches, took 33 minutes (1982 s: 3.4 for the crossings and the core, 25.2 for the whole VCO's rows and 4.0 for its faults), so the aim is not confirmed and the `ci_time` row of `signoff/pending` stays open. The table below is of the first run.
 
 | Configuration | Bench | Runs | Mean | Longest | Wall minutes, summed | CPU minutes |
 |---|---|---|---|---|---|---|
