@@ -294,3 +294,4 @@ Figures are from the schematic unless said otherwise.
 - Cause: the sign-off shares its cores evenly among a configuration's planted faults, so with three faults on 8 cores the bank fault had two, and ran its five landing reruns (about 4 minutes each) in three rounds while six cores stood idle. The crossings and the drawn core ran one after the other, the core's three runs on three of the 8 cores. The wakeup bench added 37 CPU minutes, and the feed's header, assist and timer made every drive of the model about 15 % slower (one drive at tt, code 7: 7.8 s with the feed against 6.5 s with the rppd and bypass alone, run alone on this machine).
 - Attempt that did not help: a drive at 10 ps instead of 5 ps took 6542 time points instead of 8665 but no less time (7.7 against 7.8 s), because the step is held by the truncation error and not by the maximum step; it read within 0.24 MHz of the 2 ps drive (`doc/runs/integration.txt`), and the drive stays at 5 ps.
 - Fix: the Makefile's `signoff` target runs the crossings and the drawn core side by side on four cores each, then the whole VCO with 15 runs at once on the 8 cores, so that its faults get five each and the bank fault's five reruns run together. `bash .ci/run` on a clean clone of 851abb5 then took 29 minutes: 3 for the crossings and the core, 23 for the whole VCO's rows and 3 for its faults. That run's machine ran the same unchanged crossings runs about 1.6 times faster than the one of 2a060c7, so the two totals are not one comparison; the faults' 14 minutes against 3 and the side-by-side 3 minutes against 7 are the schedule's.
+- Second run: `bash .ci/run` on a clean clone of 753f539, with the same benches and rows, took 33 minutes (3.4 for the crossings and the core, 25.2 for the whole VCO's rows, 4.0 for its faults). The issue's 45 minutes hold in both runs; the specification's aim of 30 was met in one of the two, so `ci_time` stays in `signoff/pending`.
