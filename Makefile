@@ -13,7 +13,7 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists test signoff pending records plots layout extracted flow clean
+.PHONY: all setup netlists test signoff pending records plots layout extracted flow clean FORCE
 all: netlists
 
 setup:
@@ -61,28 +61,44 @@ pending:
 	@cat signoff/pending
 
 # LAYOUT
-# The drawn core, remade on every call because it takes seconds
+# Each drawn block is one Magic script in layout/, remade on every call because
+# it takes seconds. Magic leaves some resistor implants out of its GDS, which
+# res_implants.py adds, and the block's LEF abstract is written from the result.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+DRAWN := $(filter-out draw lef,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-layout:
-	@mkdir -p build/layout
-	rm -f build/layout/vco_core_magic.gds build/layout/vco_core.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco_core.tcl < /dev/null > magic.log 2>&1
-	@test -s build/layout/vco_core_magic.gds || { echo "Magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
-	$(KLAYOUT_PYTHON) layout/res_implants.py build/layout/vco_core_magic.gds build/layout/vco_core.gds
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/lef/%.lef)
 
-# Magic's extraction of the core, with each device's parallel fingers merged
-# into one instance. Eight hundred finger instances made every bench of the
-# whole VCO about forty times slower, for the same circuit.
-extracted: netlists layout
-	@mkdir -p build/extracted
-	signoff extract signoff/vco_core.toml vco_core > build/extracted/extract.log 2>&1 || { cat build/extracted/extract.log; exit 1; }
-	$(PYTHON) -m vigtank.reduce build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/res_implants.py FORCE
+	@mkdir -p $(@D)
+	rm -f build/layout/$*_magic.gds $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1
+	@test -s build/layout/$*_magic.gds || { echo "Magic wrote no GDS for $* (see build/layout/$*.log)"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/res_implants.py build/layout/$*_magic.gds $@
 
-# Picture of the drawn core, generated here and committed
-doc/layout_vco_core.png: layout/core_png.py layout
-	$(KLAYOUT_PYTHON) layout/core_png.py build/layout/vco_core.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@
+build/lef/%.lef: build/layout/%.gds layout/lef.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd build/layout && LEF_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lef.tcl < /dev/null > $*_lef.log 2>&1
+	@test -s $@ || { echo "Magic wrote no LEF for $* (see build/layout/$*_lef.log)"; exit 1; }
+
+FORCE:
+
+# Magic's extraction of each drawn block, with each device's parallel fingers
+# merged into one instance. Eight hundred finger instances made every bench of
+# the whole VCO about forty times slower, for the same circuit.
+extracted: netlists layout $(DRAWN:%=build/extracted/%_merged.spice)
+
+build/extracted/%_merged.spice: build/layout/%.gds signoff/%.toml netlists
+	@mkdir -p $(@D)
+	signoff extract signoff/$*.toml $* > build/extracted/$*.log 2>&1 || { cat build/extracted/$*.log; exit 1; }
+	$(PYTHON) -m vigtank.reduce build/extracted/$*.spice $@
+
+# Pictures of the drawn blocks, generated here and committed
+doc/layout_%.png: build/layout/%.gds layout/layout_png.py
+	$(KLAYOUT_PYTHON) layout/layout_png.py $< $(LAYERS) $@
 
 # LOGIC
 # The stock OpenROAD flow of band_select, routed and timed at the slow and fast corners
