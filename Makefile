@@ -86,14 +86,17 @@ build/lef/%.lef: build/layout/%.gds layout/lef.tcl
 
 FORCE:
 
-# Magic's extraction of each drawn block, with each device's parallel fingers
-# merged into one instance. Eight hundred finger instances made every bench of
-# the whole VCO about forty times slower, for the same circuit.
+# Magic's extraction of each drawn block for the whole VCO's benches, with each
+# device's parallel fingers merged into one instance. Eight hundred finger
+# instances made every bench of the whole VCO about forty times slower, for the
+# same circuit. The extraction is of capacitance only, also for the feed, whose
+# own configuration extracts its straps' resistance for the header's drop.
 extracted: netlists layout $(DRAWN:%=build/extracted/%_merged.spice)
 
 build/extracted/%_merged.spice: build/layout/%.gds signoff/%.toml netlists
-	@mkdir -p $(@D)
-	signoff extract signoff/$*.toml $* > build/extracted/$*.log 2>&1 || { cat build/extracted/$*.log; exit 1; }
+	@mkdir -p $(@D) build/extracted/configs
+	sed '/^parasitics *=/d' signoff/$*.toml > build/extracted/configs/$*.toml
+	signoff extract build/extracted/configs/$*.toml $* > build/extracted/$*.log 2>&1 || { cat build/extracted/$*.log; exit 1; }
 	$(PYTHON) -m vigtank.reduce build/extracted/$*.spice $@
 
 # Pictures of the drawn blocks, generated here and committed

@@ -3,6 +3,7 @@ vigtank budget: supply of each block in steady oscillation, each block on its ow
 .include ../build/netlist/vco_buffer.spice
 .include ../spice/vco_prescaler.spice
 .include ../spice/mixer_load.spice
+.include ../spice/vco_runs.spice
 
 .param code=0 step=0 vt=0.6 rest=0
 .include controls.inc
@@ -19,6 +20,7 @@ rpre pre_src vdd_pre 0.1
 xosc vdd_core vdd_core 0 tp tn cs vtune gate0 gate1 gate2 bias0 bias1 bias2 vco_oscillator
 xbuf tp tn lo_p lo_n vdd_buf vdd_buf 0 vco_buffer
 xmix lo_p lo_n vdd_buf mixer_load
+xruns tp tn lo_p lo_n 0 vco_runs
 xpre lo_p div16 vdd_pre vdd_pre 0 vco_prescaler
 xdivload div16 0 cparasitic c=20f
 

@@ -7,6 +7,7 @@ vigtank core: the drawn core with its tank, filter, feed and buffer, band code 7
 .include ../build/netlist/vco_feed.spice
 .include ../build/netlist/vco_buffer.spice
 .include ../spice/mixer_load.spice
+.include ../spice/vco_runs.spice
 
 * SUPPLY, AT ITS LEVEL FROM t = 0
 vsup vsrc 0 dc {vdd}
@@ -19,6 +20,7 @@ xfilter feed cs vco_filter
 xfeed vdd vdd feed 0 vco_feed
 xbuf tp tn lo_p lo_n vdd vdd 0 vco_buffer
 xmix lo_p lo_n vdd mixer_load
+xruns tp tn lo_p lo_n 0 vco_runs
 
 * SETTLED START
 * From the operating point with the slow nodes held at their running values

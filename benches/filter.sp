@@ -2,6 +2,7 @@ vigtank filter: admittance at the common-source node, averaged over instants of 
 .include ../spice/vco_oscillator.spice
 .include ../build/netlist/vco_buffer.spice
 .include ../spice/mixer_load.spice
+.include ../spice/vco_runs.spice
 
 .param code=0 step=0 vt=0.6 rest=0
 .include controls.inc
@@ -16,6 +17,7 @@ rsup vsrc vdd 0.1
 xosc vdd vdd 0 tp tn cs vtune gate0 gate1 gate2 bias0 bias1 bias2 vco_oscillator
 xbuf tp tn lo_p lo_n vdd vdd 0 vco_buffer
 xmix lo_p lo_n vdd mixer_load
+xruns tp tn lo_p lo_n 0 vco_runs
 
 * STATE HOLDERS
 * 1 H is open in the AC runs, so these sources set only the operating point

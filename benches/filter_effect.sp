@@ -2,6 +2,7 @@ vigtank filter_effect: tank amplitude, core supply and the pair's 2f0 current, w
 .include ../spice/vco_oscillator.spice
 .include ../build/netlist/vco_buffer.spice
 .include ../spice/mixer_load.spice
+.include ../spice/vco_runs.spice
 
 .param code=0 step=0 vt=0.6 bypassed=0 rest=0
 .include controls.inc
@@ -29,6 +30,7 @@ rtie feed cs {1m + (1 - bypassed)*1T}
 * BUFFER AND ITS LOAD
 xbuf tp tn lo_p lo_n vdd_buf vdd_buf 0 vco_buffer
 xmix lo_p lo_n vdd_buf mixer_load
+xruns tp tn lo_p lo_n 0 vco_runs
 
 * SETTLED START
 * As in the steady decks of the whole VCO (settled.inc, whose node names

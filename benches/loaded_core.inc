@@ -3,6 +3,7 @@
 * bench, so they are the extracted core and the buffer's schematic.
 .include ../spice/vco_supply.spice
 .include ../spice/mixer_load.spice
+.include ../spice/vco_runs.spice
 
 vsup vsrc 0 dc {vdd}
 rsup vsrc vdd 0.1
@@ -10,6 +11,7 @@ xcore tp tn cs vtune gate0 gate1 gate2 bias0 bias1 bias2 0 vco_core
 xsupply vdd vdd 0 cs vco_supply
 xbuf tp tn lo_p lo_n vdd vdd 0 vco_buffer
 xmix lo_p lo_n vdd mixer_load
+xruns tp tn lo_p lo_n 0 vco_runs
 
 * TUNING AND BAND CODE DRIVERS, SETTLED
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}

@@ -6,6 +6,7 @@ vigtank loopgain: small-signal loop gain of the pair, broken at its gates, at th
 .include ../spice/vco_filter.spice
 .include ../build/netlist/vco_feed.spice
 .include ../spice/mixer_load.spice
+.include ../spice/vco_runs.spice
 
 .param code=7 vt=0.6
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
@@ -49,6 +50,7 @@ xcfix_n tn 0 cap_cmim w=6u l=6u
 xwell cs 0 ddnwpsub w=88.8u l=28.12u
 xbuf tp tn lo_p lo_n vdd vdd 0 vco_buffer
 xmix lo_p lo_n vdd mixer_load
+xruns tp tn lo_p lo_n 0 vco_runs
 
 .control
 op

@@ -25,4 +25,11 @@ xbufn enable en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p
 xmp out div16 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn out div16 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xwire out vss cparasitic C=2f
+
+* RUNS BETWEEN THE STAGES, ESTIMATED
+xrun_clock clock vss cparasitic C=2f
+xrun_div2 div2 vss cparasitic C=2f
+xrun_div4 div4 vss cparasitic C=2f
+xrun_div8 div8 vss cparasitic C=2f
+xrun_div16 div16 vss cparasitic C=2f
 .ends vco_prescaler

@@ -207,6 +207,8 @@ CORE = [("xcore.xmos0", "sg13_hv_pmos", ("cs", "tn", "tp", "cs")),
         ("xcore.x7", "rhigh", ("bias2", "sw_p", "vss")),
         ("xcore.x9", "cap_cmim", ("tn", "sw_n")),
         ("xcore.x363", "cap_cmim", ("tn", "vss"))]
+FEED = [("xsupply.xfeed.Xmos1", "sg13_lv_pmos", ("head", "en_b", "vdd", "vdd")),
+        ("xsupply.xfeed.X12", "rppd", ("head", "feed", "vss"))]
 
 
 @pytest.mark.parametrize("device, expected", [
@@ -243,10 +245,16 @@ def test_core_leaves_and_their_groups():
 
 
 def test_silent_poly_resistor_fails():
-    devices = {"n.xcore.x7.nr1": 1e-27, "n.xsupply.xfeed.xr1.nr1": 4e-24, "r.xtank.r_p": 3e-23, "r.xtank.r_n": 3e-23}
-    pnoise.require_poly_noise(devices, CORE)
+    devices = {"n.xcore.x7.nr1": 1e-27, "n.xsupply.xfeed.x12.nr1": 4e-24, "r.xtank.r_p": 3e-23, "r.xtank.r_n": 3e-23}
+    pnoise.require_poly_noise(devices, CORE, FEED)
     for silent in devices:
         with pytest.raises(MeasureError):
-            pnoise.require_poly_noise({**devices, silent: 0.0}, CORE)
+            pnoise.require_poly_noise({**devices, silent: 0.0}, CORE, FEED)
         with pytest.raises(MeasureError):
-            pnoise.require_poly_noise({name: value for name, value in devices.items() if name != silent}, CORE)
+            pnoise.require_poly_noise({name: value for name, value in devices.items() if name != silent}, CORE, FEED)
+
+
+def test_feed_without_its_resistor_fails():
+    devices = {"n.xcore.x7.nr1": 1e-27, "r.xtank.r_p": 3e-23, "r.xtank.r_n": 3e-23}
+    with pytest.raises(MeasureError):
+        pnoise.require_poly_noise(devices, CORE, FEED[:1])

@@ -212,10 +212,13 @@ def group_shares(spectra, core):
     return {name: value / total for name, value in sums.items()}
 
 
-def require_poly_noise(devices, core):
+def require_poly_noise(devices, core, feed):
     """Each of the bank's rhigh, the feed's rppd and both tank resistors must make noise."""
-    expected = [f"n.{name}." for name, kind, _ in core if kind == "rhigh"]
-    expected += ["n.xsupply.xfeed.xr1.", "r.xtank.r_p", "r.xtank.r_n"]
+    feed_resistors = [f"n.{name.lower()}." for name, kind, _ in feed if kind == "rppd"]
+    if not feed_resistors:
+        raise NoiseError("the feed holds no rppd")
+    expected = [f"n.{name.lower()}." for name, kind, _ in core if kind == "rhigh"]
+    expected += feed_resistors + ["r.xtank.r_p", "r.xtank.r_n"]
     for source in expected:
         values = [value for device, value in devices.items() if device == source or device.startswith(source)]
         if not values or not all(value > 0 for value in values):
@@ -297,7 +300,7 @@ def setting(name, default=None):
     return float(value)
 
 
-def tuning_end(folder, end, params, core, temperature, vdd):
+def tuning_end(folder, end, params, core, feed, temperature, vdd):
     folder = Path(folder) / end
     spice.run(folder, "running", spice.deck("pnoise_running.sp", params, running_control()))
     state = running_state(waveform.read_table(folder / "running.txt"), vdd)
@@ -305,7 +308,7 @@ def tuning_end(folder, end, params, core, temperature, vdd):
     spice.run(folder, "instant", spice.deck("pnoise_instant.sp", params, instant_control(state)))
     spectra = instant_spectra(folder, state["f0"])
     for _, devices in spectra:
-        require_poly_noise(devices, core)
+        require_poly_noise(devices, core, feed)
 
     # With the pair off the network is nearly passive, so its noise must come
     # close to 4 k T G_L. That ties ngspice's temperature and the loss reading to
@@ -330,11 +333,12 @@ def main():
         if bypassed not in (0.0, 1.0):
             raise measure.MeasureError(f"bypassed is {bypassed:g}, 0 or 1 expected")
         core = netlist.leaves(spice.signoff_file("NETLIST"), "vco_core", "xcore.")
+        feed = netlist.leaves(spice.signoff_file("NETLIST"), "vco_feed", "xsupply.xfeed.")
 
         levels = {}
         for end, tuning in TUNING.items():
             params = {"vt": tuning, "bypassed": int(bypassed)}
-            terms, shares = tuning_end(folder, end, params, core, temperature, vdd)
+            terms, shares = tuning_end(folder, end, params, core, feed, temperature, vdd)
             levels[end] = terms["level"]
             for term, name, scale in FIGURES:
                 value = terms[term] * scale

@@ -32,9 +32,6 @@ or clk and qb rise together, the two gates inject their
 charge into a node of about 2 fF, which then reached
 0.39 V beyond the rail at ss_cold. The gates of both
 stay inverted while the node sits near its resting rail.} 500 380 0 0 0.2 0.2 {}
-T {Wire estimates: 1 fF on x and y,
-1.5 fF on qb, 2 fF on q (the run to
-the next stage).} 1460 300 0 0 0.2 0.2 {}
 T {M14 (0.3/0.13) holds qb at vdd while en is
 low and the clock is held low. x then sits low,
 y high, q low and the next stage's clock low,
@@ -127,18 +124,6 @@ C {lab_pin.sym} 1560 20 0 0 {name=p46 lab=q}
 C {lab_pin.sym} 1520 50 0 0 {name=p47 lab=qb}
 C {lab_pin.sym} 1560 80 0 0 {name=p48 lab=vss}
 C {lab_pin.sym} 1560 50 0 1 {name=p49 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 0 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 160 -30 0 0 {name=p50 lab=x}
-C {lab_pin.sym} 160 30 0 0 {name=p51 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 660 0 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 0 {name=p52 lab=y}
-C {lab_pin.sym} 660 30 0 0 {name=p53 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1160 0 0 0 {name=C3 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 1160 -30 0 0 {name=p54 lab=qb}
-C {lab_pin.sym} 1160 30 0 0 {name=p55 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1660 0 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1660 -30 0 0 {name=p56 lab=q}
-C {lab_pin.sym} 1660 30 0 0 {name=p57 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 100 0 0 {name=M12 l=0.35u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}

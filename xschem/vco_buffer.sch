@@ -29,7 +29,6 @@ T {13 kohm feed (0.5 x 4 um) into 12/0.13 (ng 2,
 two of the input's fingers), a 1:4 mirror near
 55 uA and 0.47 V at tt. The feed current sets
 how fast both MIMs charge after the ramp.} 1180 80 0 0 0.2 0.2 {}
-T {Wire loads, estimated} 1500 -80 0 0 0.2 0.2 {}
 T {8/0.13 (ng 2) header on the 13 kohm feed,
 gate at en_b. 15 mV drop at ss_hot, which
 lowers the bias by about 1 mV, and 25 nA
@@ -103,33 +102,6 @@ C {lab_pin.sym} 1340 -30 0 0 {name=p33 lab=bias}
 C {lab_pin.sym} 1300 0 0 0 {name=p34 lab=bias}
 C {lab_pin.sym} 1340 30 0 0 {name=p35 lab=vss}
 C {lab_pin.sym} 1340 0 0 1 {name=p36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 0 {name=p37 lab=tp}
-C {lab_pin.sym} 1500 30 0 0 {name=p38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1580 0 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1580 -30 0 0 {name=p39 lab=tn}
-C {lab_pin.sym} 1580 30 0 0 {name=p40 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1660 0 0 0 {name=C5 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1660 -30 0 0 {name=p41 lab=gate_p}
-C {lab_pin.sym} 1660 30 0 0 {name=p42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1740 0 0 0 {name=C6 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1740 -30 0 0 {name=p43 lab=gate_n}
-C {lab_pin.sym} 1740 30 0 0 {name=p44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1820 0 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 0 {name=p45 lab=x_p}
-C {lab_pin.sym} 1820 30 0 0 {name=p46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 0 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1900 -30 0 0 {name=p47 lab=x_n}
-C {lab_pin.sym} 1900 30 0 0 {name=p48 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1980 0 0 0 {name=C9 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1980 -30 0 0 {name=p49 lab=lo_p}
-C {lab_pin.sym} 1980 30 0 0 {name=p50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2060 0 0 0 {name=C10 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 2060 -30 0 0 {name=p51 lab=lo_n}
-C {lab_pin.sym} 2060 30 0 0 {name=p52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2140 0 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2140 -30 0 0 {name=p53 lab=bias}
-C {lab_pin.sym} 2140 30 0 0 {name=p54 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=M6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=1.52p ps=17.36u pd=8.76u}

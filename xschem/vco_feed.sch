@@ -9,8 +9,10 @@ T {Local inverter, so the header and the
 timer see vdd levels whatever drives en.
 The weak pull-down turns the header on in
 about 3 ns, which softens the bypass inrush.} -140 80 0 0 0.2 0.2 {}
-T {960/0.13 (ng 96). 30 mV at 10 mA at ss_hot.
-lv, because its gate swings 0 to vdd only.} 160 80 0 0 0.2 0.2 {}
+T {1120/0.13 (ng 112). 24 mV at 10 mA at ss_hot,
+26 mV with its drawn straps, where 960 um
+gave 31 mV. lv, because its gate swings
+0 to vdd only.} 160 80 0 0 0.2 0.2 {}
 T {54 x 6 um rppd, 29 ohm: sets 9.0 to 9.7 mA at tt.
 rppd, because rsil's temperature coefficient
 starved the core at ss_hot and fed it at ff_cold.
@@ -32,7 +34,6 @@ en is tied high and vdd ramps.} 960 80 0 0 0.2 0.2 {}
 T {Re-arm: discharges the timer in about 3 ns
 while en is low, so a short power-down is
 followed by an assisted start.} 1240 80 0 0 0.2 0.2 {}
-T {Wire loads, estimated} 1700 -80 0 0 0.2 0.2 {}
 C {iopin.sym} -100 -220 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -100 -190 0 0 {name=p2 lab=en}
 C {iopin.sym} -100 -160 0 0 {name=p3 lab=feed}
@@ -51,9 +52,9 @@ C {lab_pin.sym} 20 10 0 0 {name=p9 lab=en_b}
 C {lab_pin.sym} -20 40 0 0 {name=p10 lab=en}
 C {lab_pin.sym} 20 70 0 0 {name=p11 lab=vss}
 C {lab_pin.sym} 20 40 0 1 {name=p12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 0 0 0 {name=M3 l=0.13u w=960u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 0 0 0 {name=M3 l=0.13u w=1120u ng=112 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=185.4p ad=182.4p ps=1017u pd=996.5u}
+as=215.8p ad=212.8p ps=1183.08u pd=1162.56u}
 C {lab_pin.sym} 270 -30 0 0 {name=p13 lab=vdd}
 C {lab_pin.sym} 230 0 0 0 {name=p14 lab=en_b}
 C {lab_pin.sym} 270 30 0 0 {name=p15 lab=head}
@@ -112,18 +113,3 @@ C {lab_pin.sym} 1620 10 0 0 {name=p45 lab=assist_g}
 C {lab_pin.sym} 1580 40 0 0 {name=p46 lab=armed}
 C {lab_pin.sym} 1620 70 0 0 {name=p47 lab=vss}
 C {lab_pin.sym} 1620 40 0 1 {name=p48 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 0 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 0 {name=p49 lab=head}
-C {lab_pin.sym} 1700 30 0 0 {name=p50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1780 0 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1780 -30 0 0 {name=p51 lab=en_b}
-C {lab_pin.sym} 1780 30 0 0 {name=p52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1860 0 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1860 -30 0 0 {name=p53 lab=assist_g}
-C {lab_pin.sym} 1860 30 0 0 {name=p54 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1940 0 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1940 -30 0 0 {name=p55 lab=timer}
-C {lab_pin.sym} 1940 30 0 0 {name=p56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2020 0 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 0 {name=p57 lab=armed}
-C {lab_pin.sym} 2020 30 0 0 {name=p58 lab=vss}

@@ -26,8 +26,6 @@ stage's four clock gates. They are kept
 small on purpose: faster clock edges
 pull the first stage's inner nodes
 more than 0.3 V below ground at ff_cold.} 1040 180 0 0 0.2 0.2 {}
-T {Wire estimates: 4 fF on in (the run from
-the buffer), 2 fF on gate and out, 1.5 fF on mid.} 1040 300 0 0 0.2 0.2 {}
 T {8/0.13 (ng 2) header on the divider, gate
 at en_b. It drops about 5 mV, which lowers
 the gate bias by 2.6 mV at ss_cold. Off, it
@@ -75,18 +73,6 @@ C {lab_pin.sym} 1100 70 0 0 {name=p23 lab=out}
 C {lab_pin.sym} 1060 100 0 0 {name=p24 lab=mid}
 C {lab_pin.sym} 1100 130 0 0 {name=p25 lab=vss}
 C {lab_pin.sym} 1100 100 0 1 {name=p26 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -40 100 0 0 {name=C2 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} -40 70 0 0 {name=p27 lab=in}
-C {lab_pin.sym} -40 130 0 0 {name=p28 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 380 0 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 380 -30 0 0 {name=p29 lab=gate}
-C {lab_pin.sym} 380 30 0 0 {name=p30 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 840 0 0 0 {name=C4 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 840 -30 0 0 {name=p31 lab=mid}
-C {lab_pin.sym} 840 30 0 0 {name=p32 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1240 0 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1240 -30 0 0 {name=p33 lab=out}
-C {lab_pin.sym} 1240 30 0 0 {name=p34 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=M5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=1.52p ps=17.36u pd=8.76u}
