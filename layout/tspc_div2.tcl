@@ -179,17 +179,19 @@ vwire m1 $stack1 $level_n [expr {$p_bottom + 0.4}] 0.16
 vwire m1 $stack2 [expr {$n_top - 0.6}] $level_p 0.16
 
 # X
+# Across the cell on Metal3, clear of the qb track. On Metal2 beside it, qb's
+# falling edge pulled x 0.29 V below ground at ss and -40 C with 1.26 V.
 set x_top [expr {$p_bottom + 0.5}]
 set x_n [column $m3_x -1]
 pad2 $x_p $x_top
 via 1 $x_p $x_top v
 via 2 $x_p $x_top v
 vwire m3 $x_p $level_n $x_top
-via 2 $x_p $level_n
-hwire m2 [expr {$x_p - 0.15}] $y_n $level_n
+hwire m3 [expr {$x_p - 0.1}] [expr {$y_n + 0.1}] $level_n
 via 1 $x_n $level_n
+via 2 $x_n $level_n
+hwire m2 [expr {$x_n - 0.35}] [expr {$x_n + 0.35}] $level_n 0.21
 vwire m1 $x_n [expr {$n_top - 0.3}] $level_n 0.16
-via 2 $y_n $level_n
 vwire m3 $y_n $level_bottom $level_n
 pad2 $y_n $level_bottom
 via 1 $y_n $level_bottom
@@ -261,7 +263,7 @@ port_label vdd m1 $left [lindex $vdd_rail 0] $right [lindex $vdd_rail 1] 5
 port_label vss m1 $left [lindex $vss_rail 0] $right [lindex $vss_rail 1] 6
 
 # INNER NETS
-net_label x m2 [expr {$x_n - 0.5}] [expr {$level_n - 0.1}] [expr {$x_n - 0.3}] [expr {$level_n + 0.1}]
+net_label x m3 [expr {$x_n - 0.5}] [expr {$level_n - 0.1}] [expr {$x_n - 0.3}] [expr {$level_n + 0.1}]
 net_label y m2 [expr {$stack2 - 0.3}] [expr {$track_y - 0.1}] [expr {$stack2 + 0.1}] [expr {$track_y + 0.1}]
 net_label stack1 m1 [expr {$stack1 - 0.08}] 1.8 [expr {$stack1 + 0.08}] 2.2
 net_label stack2 m1 [expr {$stack2 - 0.08}] 1.8 [expr {$stack2 + 0.08}] 2.2
