@@ -9,6 +9,7 @@ WORK = ROOT / "build" / "flow"
 STAGE = Path("ihp-sg13g2") / "band_select" / "base"
 CORNERS = ("slow", "fast")
 
+FINAL_DEF = "6_final.def"
 ROUTE_LOG = "5_2_route.log"
 DRC_REPORT = "5_route_drc.rpt"
 ANTENNA_REPORT = "drt_antennas.log"
@@ -57,6 +58,23 @@ def antenna_violations(reports, logs):
     return nets
 
 
+def die_area(results):
+    """Area of the routed block's die, from the DIEAREA rectangle of its final DEF."""
+    path = Path(results) / FINAL_DEF
+    text = read(path)
+    units = re.findall(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
+    boxes = re.findall(r"^DIEAREA((?: \( -?\d+ -?\d+ \))+) ;", text, re.M)
+    if len(units) != 1 or len(boxes) != 1:
+        raise FlowError(f"{path} needs one UNITS DISTANCE MICRONS line and one DIEAREA line")
+    points = [tuple(map(int, pair)) for pair in re.findall(r"\( (-?\d+) (-?\d+) \)", boxes[0])]
+    if len(points) != 2:
+        raise FlowError(f"{path}: the die is no rectangle of two corners ({len(points)} points)")
+    (x0, y0), (x1, y1) = points
+    if x1 <= x0 or y1 <= y0:
+        raise FlowError(f"{path}: the die's corners {points} enclose nothing")
+    return (x1 - x0) * (y1 - y0) / int(units[0]) ** 2
+
+
 def sections(text, path):
     parts = re.split(r"^## (\w+)$", text, flags=re.M)
     found = {name: body.strip("\n") for name, body in zip(parts[1::2], parts[2::2])}
@@ -93,13 +111,14 @@ def corner_slacks(path, corner):
     return slacks["max"], slacks["min"]
 
 
-def figures(reports, logs):
+def figures(reports, logs, results):
     slacks = [corner_slacks(Path(reports) / f"6_sta_{corner}.rpt", corner) for corner in CORNERS]
     return {
         "drc_violations": drc_violations(reports, logs),
         "antenna_violations": antenna_violations(reports, logs),
         "setup_slack_ns": min(setup for setup, _ in slacks),
         "hold_slack_ns": min(hold for _, hold in slacks),
+        "die_area_um2": die_area(results),
     }
 
 
@@ -108,6 +127,7 @@ def report(found):
         print(f"{name} = {found[name]}")
     for name in ("setup_slack_ns", "hold_slack_ns"):
         print(f"{name} = {found[name]:.4f}")
+    print(f"die_area_um2 = {found['die_area_um2']:.1f}")
 
 
 def run_flow():
@@ -127,7 +147,7 @@ def main(arguments):
             if arguments:
                 sys.exit("usage: python3 -m vigtank.flow [--reports-only]")
             run_flow()
-        report(figures(WORK / "reports" / STAGE, WORK / "logs" / STAGE))
+        report(figures(WORK / "reports" / STAGE, WORK / "logs" / STAGE, WORK / "results" / STAGE))
     except FlowError as error:
         sys.exit(f"flow: {error}")
 
