@@ -1,6 +1,6 @@
 * CORE, SUPPLY NETWORK AND BUFFER
-* vco_core and vco_buffer come from the cells that the sign-off gives the
-* bench, so they are the extracted core and the buffer's schematic.
+* vco_core, vco_feed and vco_buffer come from the cells that the sign-off
+* gives the bench, so they are the extracted blocks.
 .include ../spice/vco_supply.spice
 .include ../spice/mixer_load.spice
 .include ../spice/vco_runs.spice

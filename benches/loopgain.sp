@@ -1,4 +1,4 @@
-vigtank loopgain: small-signal loop gain of the pair, broken at its gates, at the operating point, schematic without wiring
+vigtank loopgain: small-signal loop gain of the pair, broken at its gates, at the operating point, pair, varactors and bank from their schematics without wiring
 .include ../build/netlist/vco_varactor.spice
 .include ../build/netlist/vco_bankbit.spice
 .include ../build/netlist/vco_buffer.spice
