@@ -42,8 +42,24 @@ proc port_label {name layer x1 y1 x2 y2 index} {
     select clear
 }
 
+# Wires by centre line
+proc hwire {layer x1 x2 y {w 0.2}} {rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]}
+proc vwire {layer x y1 y2 {w 0.2}} {rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2}
+
 # An inner net named as in the schematic, so that a bench can probe it
 proc net_label {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
 }
+
+# MOS ROW GEOMETRY
+# A row is one generator device whose fingers share diffusion, inside its own
+# guard ring and centred on x = 0. Strips and gates count from the left.
+proc finger_pitch {l} {expr {$l + 2 * [rule gate_to_diffcont]}}
+proc strip_x {j nf l} {expr {($j - $nf / 2.0) * [finger_pitch $l]}}
+proc gate_x {i nf l} {expr {($i - ($nf - 1) / 2.0) * [finger_pitch $l]}}
+proc pad_y {w} {expr {$w / 2.0 + [rule gate_to_polycont]}}
+proc diff_half {nf l} {expr {$nf * [finger_pitch $l] / 2.0 + [rule contact_size] / 2.0 + [rule diff_surround]}}
+proc ring_inner_m1 {nf l} {expr {[diff_half $nf $l] + [rule diff_spacing] + [rule diff_surround]}}
+proc ring_outer {nf l} {expr {[diff_half $nf $l] + [rule diff_spacing] + 2 * [rule diff_surround] + [rule contact_size]}}
+proc ring_outer_y {w} {expr {[pad_y $w] + 0.52}}

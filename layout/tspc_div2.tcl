@@ -110,10 +110,6 @@ proc via {level x y {along h}} {
 # A via stack's Metal2 of minimum area
 proc pad2 {x y} {rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]}
 
-# Wires by centre line
-proc hwire {layer x1 x2 y {w 0.2}} {rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]}
-proc vwire {layer x y1 y2 {w 0.2}} {rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2}
-
 # SETUP
 drc off
 cellname create tspc_div2

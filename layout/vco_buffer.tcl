@@ -31,15 +31,6 @@ set track_w 0.4               ;# control tracks, Metal3
 # HELPERS
 source [file join [file dirname [info script]] draw.tcl]
 
-proc finger_pitch {l} {expr {$l + 2 * [rule gate_to_diffcont]}}
-proc strip_x {j nf l} {expr {($j - $nf / 2.0) * [finger_pitch $l]}}
-proc gate_x {i nf l} {expr {($i - ($nf - 1) / 2.0) * [finger_pitch $l]}}
-proc pad_y {w} {expr {$w / 2.0 + [rule gate_to_polycont]}}
-proc diff_half {nf l} {expr {$nf * [finger_pitch $l] / 2.0 + [rule contact_size] / 2.0 + [rule diff_surround]}}
-proc ring_inner_m1 {nf l} {expr {[diff_half $nf $l] + [rule diff_spacing] + [rule diff_surround]}}
-proc ring_outer {nf l} {expr {[diff_half $nf $l] + [rule diff_spacing] + 2 * [rule diff_surround] + [rule contact_size]}}
-proc ring_outer_y {w} {expr {[pad_y $w] + 0.52}}
-
 # One generator cell for each set of parameters, made on first use. Strip
 # and gate vias are drawn here, not by the generator.
 proc mos_cell {device w nf connected} {

@@ -26,14 +26,9 @@ source [file join [file dirname [info script]] draw.tcl]
 # A row is one generator device, gates joined along the top and bottom
 # bars, in its own n-tap ring. Strips count from the left, and the even
 # ones carry the row's outer net (vdd in the header, head in the assist).
-proc finger_pitch {} {expr {$::finger_l + 2 * [rule gate_to_diffcont]}}
-proc strip_x {j nf} {expr {($j - $nf / 2.0) * [finger_pitch]}}
-proc pad_y {} {expr {$::finger_w / 2.0 + [rule gate_to_polycont]}}
 proc ring_width {} {expr {[rule contact_size] + 2 * [rule diff_surround]}}
-proc ring_half_x {nf} {
-    expr {$nf * [finger_pitch] / 2.0 + [rule contact_size] / 2.0 + [rule diff_surround] + [rule diff_spacing] + [ring_width]}
-}
-proc ring_half_y {} {expr {[pad_y] + 0.52}}
+proc ring_half_x {nf} {ring_outer $nf $::finger_l}
+proc ring_half_y {} {ring_outer_y $::finger_w}
 
 # Rings of neighbouring rows overlap on their shared side.
 proc row_pitch {} {expr {2 * [ring_half_y] - [ring_width]}}
@@ -54,19 +49,19 @@ proc pmos_row {nf} {
 proc draw_row {x y nf flip gate_x0 gate_x1} {
     place [pmos_row $nf] $x $y
     set h [expr {$::finger_w / 2.0}]
-    set x0 [expr {$x + [strip_x 0 $nf]}]
-    set x1 [expr {$x + [strip_x $nf $nf]}]
+    set x0 [expr {$x + [strip_x 0 $nf $::finger_l]}]
+    set x1 [expr {$x + [strip_x $nf $nf $::finger_l]}]
     for {set j 0} {$j <= $nf} {incr j} {
         set side [expr {$j % 2 ? -$flip : $flip}]
-        set sx [expr {$x + [strip_x $j $nf]}]
+        set sx [expr {$x + [strip_x $j $nf $::finger_l]}]
         rect via1 [expr {$sx - 0.1}] [expr {$y + $side * 0.45}] [expr {$sx + 0.1}] [expr {$y + $side * ($h - 0.35)}]
     }
     foreach side {-1 1} {
         rect m2 [expr {$x0 - 0.13}] [expr {$y + $side * 0.2}] [expr {$x1 + 0.13}] [expr {$y + $side * ($h - 0.2)}]
-        set bar [expr {$y + $side * [pad_y]}]
+        set bar [expr {$y + $side * [pad_y $::finger_w]}]
         rect m1 $x0 [expr {$bar - 0.105}] $x1 [expr {$bar + 0.105}]
         for {set j 1} {$j < $nf} {incr j 2} {
-            set sx [expr {$x + [strip_x $j $nf]}]
+            set sx [expr {$x + [strip_x $j $nf $::finger_l]}]
             rect via1 [expr {$sx - 0.1}] [expr {$bar - 0.1}] [expr {$sx + 0.1}] [expr {$bar + 0.1}]
         }
         rect m2 $gate_x0 [expr {$bar - 0.145}] $gate_x1 [expr {$bar + 0.145}]
@@ -90,7 +85,7 @@ proc draw_band {y side x0 x1 via_x0 via_x1} {
 proc tie_row_ends {x y nf} {
     set inner [expr {[ring_half_x $nf] - 0.23}]
     foreach side {-1 1} {
-        rect m1 [expr {$x + $side * ($inner + 0.1)}] [expr {$y - 0.4}] [expr {$x + [strip_x [expr {$side > 0 ? $nf : 0}] $nf]}] [expr {$y + 0.4}]
+        rect m1 [expr {$x + $side * ($inner + 0.1)}] [expr {$y - 0.4}] [expr {$x + [strip_x [expr {$side > 0 ? $nf : 0}] $nf $::finger_l]}] [expr {$y + 0.4}]
     }
 }
 
@@ -113,10 +108,10 @@ set assist_nf [expr {$assist_fingers / $assist_rows}]
 set top_y [expr {$block_h - [ring_half_y] - 0.31}]
 set header_x [expr {1.0 + [ring_half_x $header_nf] + 0.31}]
 set assist_x [expr {$header_x + [ring_half_x $header_nf] + [ring_half_x $assist_nf] - [ring_width]}]
-set h_x0 [expr {$header_x + [strip_x 0 $header_nf]}]
-set h_x1 [expr {$header_x + [strip_x $header_nf $header_nf]}]
-set a_x0 [expr {$assist_x + [strip_x 0 $assist_nf]}]
-set a_x1 [expr {$assist_x + [strip_x $assist_nf $assist_nf]}]
+set h_x0 [expr {$header_x + [strip_x 0 $header_nf $::finger_l]}]
+set h_x1 [expr {$header_x + [strip_x $header_nf $header_nf $::finger_l]}]
+set a_x0 [expr {$assist_x + [strip_x 0 $assist_nf $::finger_l]}]
+set a_x1 [expr {$assist_x + [strip_x $assist_nf $assist_nf $::finger_l]}]
 set vdd_right [expr {$h_x0 + $band_gap - $wide_space}]
 set head_left [expr {$h_x1 - $band_gap + $wide_space}]
 set head_right [expr {$a_x0 + $band_gap - $wide_space}]
@@ -146,7 +141,7 @@ for {set row 0} {$row < $header_rows} {incr row} {
 }
 set header_bottom [expr {$top_y - ($header_rows - 1) * [row_pitch] - [row_pitch] / 2.0}]
 set header_top [expr {$top_y + [row_pitch] / 2.0}]
-rect m2 $en_b_x $header_bottom [expr {$en_b_x + $riser_w}] [expr {$top_y + [pad_y] + 0.145}]
+rect m2 $en_b_x $header_bottom [expr {$en_b_x + $riser_w}] [expr {$top_y + [pad_y $::finger_w] + 0.145}]
 
 # ASSIST
 # Level with the top header rows, sharing the header's right ring as its left.
@@ -325,7 +320,7 @@ foreach {x0 x1 drain} [list $en_b_x [expr {$en_b_x + $riser_w}] $logic_x \
     rect m3 [expr {min($x0, $drain - 0.1)}] [expr {$riser_y - 0.2}] [expr {max($x1, $drain + 0.1)}] [expr {$riser_y + 0.2}]
     rect m2 $x0 [expr {$riser_y - 0.2}] $x1 $header_bottom
 }
-rect m2 $assist_g_x $header_bottom [expr {$assist_g_x + $riser_w}] [expr {$top_y + [pad_y] + 0.145}]
+rect m2 $assist_g_x $header_bottom [expr {$assist_g_x + $riser_w}] [expr {$top_y + [pad_y $::finger_w] + 0.145}]
 
 # PORTS
 port_label vdd m6 0 $header_bottom 1.0 $header_top 1

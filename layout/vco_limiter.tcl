@@ -55,9 +55,6 @@ proc via1 {x y} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-proc hwire {layer x1 x2 y {w 0.2}} {rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]}
-proc vwire {layer x y1 y2 {w 0.2}} {rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2}
-
 # SETUP
 drc off
 cellname create vco_limiter

@@ -1,11 +1,9 @@
 """Figures of the drawn blocks' own benches, printed as 'name = number' from the tables that each deck writes."""
 
-import os
 import sys
-from pathlib import Path
 
 from . import measure, waveform
-from .post import figure
+from .post import dispatch, figure
 
 SWING_READ = 8e-9  # the buffer bench's last 8 ns, after the tank has rung up
 STAGE_READ = 5e-9  # eight periods of the first stage's output at 3.2 GHz in
@@ -78,13 +76,7 @@ BENCHES = {"buffer_swing": buffer_swing, "divider_stage": divider_stage, "feed_s
 
 
 def main(argv):
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        sys.exit(f"usage: python3 -m vigtank.blocks {{{'|'.join(BENCHES)}}}")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        BENCHES[argv[0]](folder)
-    except measure.MeasureError as error:
-        sys.exit(f"{argv[0]}: {error}")
+    dispatch("vigtank.blocks", BENCHES, argv)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,11 @@
 """Figures of the benches that judge a start or a mode: start-up from the supply ramp, wake-up from en, power-down current."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from . import measure, waveform
-from .post import figure, setting, tank
+from .post import dispatch, figure, setting, tank
 
 SETTLED_WINDOW = 15e-9  # read window at the end of each settled run
 LEAST_FINAL = 0.6  # a core below this amplitude is not running
@@ -140,13 +138,7 @@ BENCHES = {"startup": startup, "wakeup": wakeup, "powerdown": powerdown}
 
 
 def main(argv):
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        sys.exit(f"usage: python3 -m vigtank.modes {{{'|'.join(BENCHES)}}}")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        BENCHES[argv[0]](folder)
-    except measure.MeasureError as error:
-        sys.exit(f"{argv[0]}: {error}")
+    dispatch("vigtank.modes", BENCHES, argv)
 
 
 if __name__ == "__main__":

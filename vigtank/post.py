@@ -252,14 +252,19 @@ BENCHES = {"core": core, "band": band, "plan": plan, "filter": filter_resonance,
            "budget": budget, "ratings": ratings, "buffer": buffer, "prescaler": prescaler, "imbalance": imbalance}
 
 
-def main(argv):
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        sys.exit(f"usage: python3 -m vigtank.post {{{'|'.join(BENCHES)}}}")
+def dispatch(module, benches, argv):
+    """Runs the post of the bench that argv names on the run folder that the sign-off gives it."""
+    if len(argv) != 1 or argv[0] not in benches:
+        sys.exit(f"usage: python3 -m {module} {{{'|'.join(benches)}}}")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        BENCHES[argv[0]](folder)
+        benches[argv[0]](folder)
     except measure.MeasureError as error:
         sys.exit(f"{argv[0]}: {error}")
+
+
+def main(argv):
+    dispatch("vigtank.post", BENCHES, argv)
 
 
 if __name__ == "__main__":

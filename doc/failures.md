@@ -295,3 +295,26 @@ Figures are from the schematic unless said otherwise.
 - Attempt that did not help: a drive at 10 ps instead of 5 ps took 6542 time points instead of 8665 but no less time (7.7 against 7.8 s), because the step is held by the truncation error and not by the maximum step; it read within 0.24 MHz of the 2 ps drive (`doc/runs/integration.txt`), and the drive stays at 5 ps.
 - Fix: the Makefile's `signoff` target runs the crossings and the drawn core side by side on four cores each, then the whole VCO with 15 runs at once on the 8 cores, so that its faults get five each and the bank fault's five reruns run together. `bash .ci/run` on a clean clone of 851abb5 then took 29 minutes: 3 for the crossings and the core, 23 for the whole VCO's rows and 3 for its faults. That run's machine ran the same unchanged crossings runs about 1.6 times faster than the one of 2a060c7, so the two totals are not one comparison; the faults' 14 minutes against 3 and the side-by-side 3 minutes against 7 are the schedule's.
 - Second run: `bash .ci/run` on a clean clone of 753f539, with the same benches and rows, took 33 minutes (3.4 for the crossings and the core, 25.2 for the whole VCO's rows, 4.0 for its faults). The issue's 45 minutes hold in both runs; the specification's aim of 30 was met in one of the two, so `ci_time` stays in `signoff/pending`.
+
+## Header drop over its budget with the drawn straps
+
+- Symptom: the drawn feed with the 960/0.13 um header dropped 28.6 mV from vdd to head at 10 mA at ss_hot on its capacitance-only extraction, and 31.4 mV once the straps' resistance was extracted (`signoff run` of the feed's configuration with `parasitics = "rc"`), against the architecture's 30 mV.
+- Cause: the device alone took almost all of the budget on the schematic, which left about 1.5 mV for the vdd and head straps. Magic's resistance extraction puts 2.9 mV in them.
+- Fix: the header grows to 1120/0.13 um (seven rows of 16 fingers in place of six), in the same block height. The feed's own configuration extracts resistance, and its row `header_drop` reads 26.4 mV at ss_hot. The whole VCO's benches keep the capacitance-only extraction of the feed, whose fingers merge.
+
+## Divider stage's x node below ground once drawn
+
+- Symptom: with the drawn divider stage in place of its schematic, `prescaler_junctions` read 0.288 V at ss_cold_hv against 0.28 V (0.194 V on the schematic with its wire estimates). The junction was the source of M3 on x, in the first stage.
+- Cause: x ran on Metal2 for 1.6 um beside the qb track, 0.22 um away, which coupled 0.45 fF of qb onto x against 0.75 fF to ground. qb's falling edge pulled the floating x below ground. With that coupling taken out of the extracted netlist the junction read 0.196 V.
+- Fix: x crosses the cell on Metal3, with a Metal2 pad at M3's drain long enough for the area rule. The row reads 0.248 V at ss_cold_hv (`signoff sim signoff/crossings.toml prescaler` at the three slow crossings).
+
+## Planted circuit faults lost their meaning once the periphery was drawn
+
+- Symptom: two planted faults patched only the schematics of blocks that are now drawn (`xschem/vco_feed.sch`, the header's gate on en, and `xschem/tspc_div2.sch`, a stacked-node MOS capacitor's gate on vdd). The simulated circuit is the extraction, so the patch no longer reached it, and the sign-off would instead find an extraction that disagrees with its schematic.
+- Fix: each fault patches the layout script and the schematic alike, so the drawn block still matches its schematic, and builds with `make extracted`. The header's gate riser now lands on the en strip over the timer's rhigh; powerdown at tt then read 12179 uA against pd_current_tt's 1 uA. For the divider, leaving out M12 alone read 0.267 V at ss_cold_mimlow, under the 0.28 V of `prescaler_junctions`, so it would not be caught; the fault leaves out both MOS capacitors, M12 and M13, and reads 0.294 V at ss_cold_hv and 0.286 V at ss_cold_mimlow (`signoff sim signoff/crossings.toml prescaler` on a patched copy).
+
+## LEF with every net label as a pin
+
+- Symptom: the first LEF of the core listed the bank's switch-node labels as pins, and the sign-off's LEF check refused pins that are no ports.
+- Cause: the LEF was written from the GDS after KLayout had added the resistor implants. Magic reads that copy's labels back as text only, and makes a pin of each.
+- Fix: `layout/lef.tcl` reads the GDS that Magic wrote itself, whose ports it still knows. The metal is the same in both.
