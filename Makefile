@@ -38,26 +38,28 @@ build/netlist/%.spice: xschem/%.sch
 test: netlists
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# Every configuration but the whole VCO's runs first, side by side: the
-# crossings' 24 runs and the drawn core's three on three cores each, and each
-# drawn leaf's own on one, which its three short runs and DRC fill. The whole
-# VCO's then runs 15 at once on 8 cores: the sign-off shares its cores evenly
-# among the three planted faults, and the bank fault reruns landing at five
-# corners, which with 5 cores run together instead of in three rounds. While
-# the rows run, 15 single-thread runs share the 8 cores with no loss of
-# throughput. Each configuration's log is printed once it ends, and the target
-# fails if any configuration fails, after all have run.
+# Every configuration runs at once, and the cores are shared among them: the
+# whole VCO's with 15 runs at a time, the crossings' and the drawn core's with
+# three each and each drawn leaf's with one. The sign-off shares a
+# configuration's cores evenly among its planted faults, and the whole VCO's
+# bank fault reruns landing at five corners, which with 5 cores run together
+# instead of in three rounds. Single-thread runs beyond the core count cost no
+# throughput. The other configurations run at a lower priority, so that the
+# whole VCO's long runs, which end the sign-off, keep their cores, and the
+# others fill the cores that its last runs leave idle. Each other
+# configuration's log is printed once all have ended, and the target fails if
+# any configuration fails.
 VCO_JOBS := 15
 JOBS_crossings := 3
 JOBS_vco_core := 3
 OTHERS := $(filter-out signoff/vigtank.toml %.limits.toml,$(wildcard signoff/*.toml))
 signoff: netlists extracted
 	@mkdir -p build/logs; status=0; pids=; \
-	$(foreach config,$(OTHERS),signoff run $(config) -j $(or $(JOBS_$(basename $(notdir $(config)))),1) \
+	$(foreach config,$(OTHERS),nice -n 10 signoff run $(config) -j $(or $(JOBS_$(basename $(notdir $(config)))),1) \
 	    > build/logs/$(basename $(notdir $(config))).log 2>&1 & pids="$$pids $$!"; ) \
+	signoff run signoff/vigtank.toml -j $(VCO_JOBS) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(OTHERS); do cat build/logs/$$(basename $$config .toml).log; done; \
-	signoff run signoff/vigtank.toml -j $(VCO_JOBS) || status=1; \
 	exit $$status
 
 pending:

@@ -80,3 +80,36 @@ def test_budget_without_its_table_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(MeasureError):
         post.budget(tmp_path)
+
+
+def write_band_run(path, frequency, amplitude=1.2, stop=30e-9, step=2e-12):
+    time = np.arange(0.0, stop, step)
+    phase = 2 * np.pi * frequency * time
+    swing = amplitude / 2 * np.sin(phase)
+    divided = np.where(np.sin(phase / 16) > 0, 1.2, 0.0)
+    columns = [time, swing, -swing, 1.2 - 0.45 * np.sin(phase), 1.2 + 0.45 * np.sin(phase), divided,
+               np.full_like(time, 0.6), np.full_like(time, -12e-3)]
+    lines = ["time v(xvco.tp) v(xvco.tn) v(lo_p) v(lo_n) v(div16) v(vtune) i(vsup)"]
+    lines += [" ".join(f"{value:.9g}" for value in row) for row in np.column_stack(columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_band_of_the_lowest_code_needs_no_next_band(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CODE", "7")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_band_run(tmp_path / "top.txt", 2.36e9)
+    write_band_run(tmp_path / "bottom.txt", 2.30e9)
+    post.band(tmp_path)
+    found = figures(capsys)
+    assert found["f_top_mhz"] == pytest.approx(2360, rel=1e-4)
+    assert found["kvco_mhz_v"] == pytest.approx(75, rel=1e-3)
+    assert "overlap_mhz" not in found
+
+
+def test_band_below_the_lowest_code_needs_its_next_band(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CODE", "3")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_band_run(tmp_path / "top.txt", 2.46e9)
+    write_band_run(tmp_path / "bottom.txt", 2.40e9)
+    with pytest.raises(MeasureError):
+        post.band(tmp_path)

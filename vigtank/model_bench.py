@@ -2,6 +2,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from typing import NamedTuple
 
 import numpy as np
@@ -83,6 +84,22 @@ def drive(folder, code, tuning, setup=DRIVE):
     return model.CoreAdmittance(*cycles)
 
 
+# The table's ten drives are independent, and in the sign-off's last minutes a
+# landing run can be all that is left to run, so four run at once, each in
+# its own folder.
+DRIVE_WORKERS = 4
+
+
+def oscillations(folder, points):
+    """The model's frequency and amplitude at each (code, tuning), from drives run side by side."""
+    def one(point):
+        code, tuning = point
+        return model.oscillation(drive(folder / f"code{code}_vt{tuning:g}", code, tuning))
+
+    with ThreadPoolExecutor(DRIVE_WORKERS) as pool:
+        return list(pool.map(one, points))
+
+
 def reference(folder, code, tuning, setup=REFERENCE):
     """The loaded core with its tank, running: the transistors that the model must match."""
     name = f"reference_code{code}_vt{tuning:g}"
@@ -130,10 +147,10 @@ SHAPE_CODE = 4
 TABLE_GRID = [round(0.05 * step, 2) for step in range(25)]  # 0 to 1.2 V
 
 
-def tuning_shape(folder, held):
-    """Frequency against tuning of the middle band, relative to its value at the hold voltage (held)."""
-    points = [(0.2, model.oscillation(drive(folder, SHAPE_CODE, 0.2))[0]), (HOLD_V, held),
-              (1.0, model.oscillation(drive(folder, SHAPE_CODE, 1.0))[0])]
+def tuning_shape(ends, held):
+    """Frequency against tuning of the middle band, relative to its value at the hold voltage (held), from its
+    frequencies at 0.2 and 1.0 V (ends)."""
+    points = [(0.2, ends[0]), (HOLD_V, held), (1.0, ends[1])]
     coefficients = np.polyfit([tuning for tuning, _ in points], [frequency for _, frequency in points], 2)
     held = np.polyval(coefficients, HOLD_V)
     return lambda tuning: float(np.polyval(coefficients, min(max(tuning, 0.2), 1.0)) / held)
@@ -145,8 +162,10 @@ def frequency_table(folder):
     The search counts only at the hold voltage, so the shape serves only while the tuning line settles, and
     it stays flat outside 0.2 to 1.0 V, which the line never leaves.
     """
-    held = {code: model.oscillation(drive(folder, code, HOLD_V))[0] for code in CODES}
-    shape = tuning_shape(folder, held[SHAPE_CODE])
+    points = [(code, HOLD_V) for code in CODES] + [(SHAPE_CODE, 0.2), (SHAPE_CODE, 1.0)]
+    found = [frequency for frequency, _ in oscillations(folder, points)]
+    held = dict(zip(CODES, found))
+    shape = tuning_shape(found[len(CODES):], held[SHAPE_CODE])
     lines = ["# f(code, vtune) of the VCO model at this corner, written by python3 -m vigtank.model_bench",
              "# code vtune_v f_mhz"]
     for code in CODES:
@@ -192,10 +211,9 @@ CURVE_TUNING = (0.2, 0.4, 0.6, 0.8, 1.0)
 def curves(folder):
     """f and amplitude against tuning for every code, into curves.txt; a record, too long for CI."""
     lines = ["# code vtune_v f_mhz amp_mv, VCO model at " + corner_name()]
-    for code in CODES:
-        for tuning in CURVE_TUNING:
-            frequency, amplitude = model.oscillation(drive(folder, code, tuning))
-            lines.append(f"{code} {tuning:.2f} {frequency / 1e6:.3f} {amplitude * 1e3:.1f}")
+    points = [(code, tuning) for code in CODES for tuning in CURVE_TUNING]
+    for (code, tuning), (frequency, amplitude) in zip(points, oscillations(folder, points)):
+        lines.append(f"{code} {tuning:.2f} {frequency / 1e6:.3f} {amplitude * 1e3:.1f}")
     (folder / "curves.txt").write_text("\n".join(lines) + "\n")
     figure("points", len(lines) - 1)
 

@@ -42,7 +42,8 @@ def settled(time, differential):
 def band(folder):
     code = int(setting("code"))
     vdd = setting("vdd")
-    runs = {name: waveform.read_table(folder / f"{name}.txt") for name in ("top", "bottom", "next")}
+    names = ("top", "bottom", "next") if code < 7 else ("top", "bottom")
+    runs = {name: waveform.read_table(folder / f"{name}.txt") for name in names}
 
     frequency = {}
     amplitudes = []
