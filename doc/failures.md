@@ -311,7 +311,7 @@ Figures are from the schematic unless said otherwise.
 ## Planted circuit faults lost their meaning once the periphery was drawn
 
 - Symptom: two planted faults patched only the schematics of blocks that are now drawn (`xschem/vco_feed.sch`, the header's gate on en, and `xschem/tspc_div2.sch`, a stacked-node MOS capacitor's gate on vdd). The simulated circuit is the extraction, so the patch no longer reached it, and the sign-off would instead find an extraction that disagrees with its schematic.
-- Fix: each fault patches the layout script and the schematic alike, so the drawn block still matches its schematic, and builds with `make extracted`. The header's gate riser now lands on the en strip over the timer's rhigh; powerdown at tt then read 12179 uA against pd_current_tt's 1 uA. For the divider, leaving out M12 alone read 0.267 V at ss_cold_mimlow, under the 0.28 V of `prescaler_junctions`, so it would not be caught; the fault leaves out both MOS capacitors, M12 and M13, and reads 0.294 V at ss_cold_hv and 0.286 V at ss_cold_mimlow (`signoff sim signoff/crossings.toml prescaler` on a patched copy).
+- Fix: each fault patches the layout script and the schematic alike, so the drawn block still matches its schematic, and builds with `make extracted`. The header's gate riser now lands on the en strip over the timer's rhigh; powerdown at tt then read 12179 uA against pd_current_tt's 1 uA. For the divider, leaving out M12 alone read 0.267 V at ss_cold_mimlow, under the 0.28 V of `prescaler_junctions`, so it would not be caught; the fault leaves out both MOS capacitors, M12 and M13, and stack2 then reads 0.283 V at ss_cold_mimlow (0.268 V at ss_cold_hv), caught by 2.6 mV (the fault's run in `bash .ci/run` on a clean clone of 976cb0e, and `signoff sim signoff/crossings.toml prescaler` on a patched copy, which read the same). The drawn stacked nodes carry more diffusion and wiring than the schematic's estimates did, so the capacitors matter less than they did there (0.380 V with the schematic's fault).
 
 ## LEF with every net label as a pin
 
