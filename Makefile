@@ -44,18 +44,18 @@ test: netlists
 # configuration's cores evenly among its planted faults, and the whole VCO's
 # bank fault reruns landing at five corners, which with 5 cores run together
 # instead of in three rounds. Single-thread runs beyond the core count cost no
-# throughput. The other configurations run at a lower priority, so that the
-# whole VCO's long runs, which end the sign-off, keep their cores, and the
-# others fill the cores that its last runs leave idle. Each other
-# configuration's log is printed once all have ended, and the target fails if
-# any configuration fails.
+# throughput, so no configuration waits for another, and no core stands idle
+# while the whole VCO's faults run. All keep the same priority: at a lower one
+# the drawn core's bench, starved by the whole VCO's runs, ran past the
+# sign-off's 30 minutes a run. Each other configuration's log is printed once
+# all have ended, and the target fails if any configuration fails.
 VCO_JOBS := 15
 JOBS_crossings := 3
 JOBS_vco_core := 3
 OTHERS := $(filter-out signoff/vigtank.toml %.limits.toml,$(wildcard signoff/*.toml))
 signoff: netlists extracted
 	@mkdir -p build/logs; status=0; pids=; \
-	$(foreach config,$(OTHERS),nice -n 10 signoff run $(config) -j $(or $(JOBS_$(basename $(notdir $(config)))),1) \
+	$(foreach config,$(OTHERS),signoff run $(config) -j $(or $(JOBS_$(basename $(notdir $(config)))),1) \
 	    > build/logs/$(basename $(notdir $(config))).log 2>&1 & pids="$$pids $$!"; ) \
 	signoff run signoff/vigtank.toml -j $(VCO_JOBS) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \

@@ -2,7 +2,7 @@
 
 vigtank is a 2.4 GHz ISM-band LC VCO hard macro for IHP SG13G2, for a low-power transceiver at 1.14 to 1.26 V and -40 to 85 C. We built it around the tail-less PMOS cross-coupled core with a second-harmonic filter of Qian and Kim (*2.4 GHz CMOS LC VCO with Low Phase Noise*), moved from 1.8 V to 1.2 V, and added a 3-bit band bank with a counting band search so that the bands cover 2400 to 2483.5 MHz at every corner.
 
-These are engineering notes. Each figure names the run that made it and whether it comes from the model, the schematic or the extracted core.
+These are engineering notes. Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout.
 
 ## Blocks
 
@@ -19,9 +19,28 @@ These are engineering notes. Each figure names the run that made it and whether 
                  [prescaler: limiter, 4 x TSPC /2] -> div16                              (static with en low)
                  [band_select, sg13g2_stdcell] <- clk_ref, start, chan_mhz -> gate, bias, hold_vtune, error
 ```
-The drawn core (`vco_core`: pair, varactors, bank, fixed MIM and tuning bypass) is one Magic script, `layout/vco_core.tcl`. Its area is 24,631 um2, the sign-off's figure from `signoff run signoff/vco_core.toml`. The tank and filter inductors are lumped models outside it; the feed, buffer and prescaler are schematics.
+Every analog leaf is drawn by a Magic script of its own in `layout/`, is DRC, LVS and LEF clean in its own configuration of kind analog, and has a LEF abstract (`make layout` writes it into `build/lef/`). The tank and filter inductors are lumped models outside the drawn blocks.
+
+| Block | Contents | Area (sign-off's figure) |
+|---|---|---|
+| vco_core | pair, varactors, bank, fixed MIM and tuning bypass | 24,631 um2 (99.6 x 247.4 um) |
+| vco_feed | header, feed resistor, 20 pF bypass, start-up assist and its timer | 17,252 um2 (147.0 x 117.4 um) |
+| vco_buffer | coupling MIMs, input pair, cascodes, bias mirror and its power-down devices | 800 um2 (42.3 x 18.9 um) |
+| vco_limiter | coupling MIM, bias divider and its header, two inverters | 151 um2 (13.8 x 11.0 um) |
+| tspc_div2 | one TSPC divide-by-2 stage with its stacked-node capacitors, four in the prescaler | 48.6 um2 (7.3 x 6.7 um) each |
+| band_select | the search, routed by the stock flow on sg13g2_stdcell | 32,360 um2 (179.9 x 179.9 um, the flow's die) |
+
+The areas are from `bash .ci/run` on a clean clone of 976cb0e. The blocks add up to 75,390 um2, of which 43,029 um2 are analog. The macro's top level, which would place the blocks and wire them together, is not drawn, so that sum is not an outline, the wires between the blocks are estimates in every simulation (5 fF on each tank node, 12 and 8 fF on lo_p and lo_n, 2 fF between the prescaler's stages), and the prescaler's enable inverters and output driver (six small transistors) stay schematic.
 
 ![Drawn core](layout_vco_core.png)
+
+![Drawn supply switch](layout_vco_feed.png)
+
+![Drawn buffer](layout_vco_buffer.png)
+
+![Drawn limiter](layout_vco_limiter.png)
+
+![Drawn divider stage](layout_tspc_div2.png)
 
 ## Ports and supplies
 
@@ -59,34 +78,37 @@ div16 runs at up to about 170 MHz and is counted in its own clock domain. The wi
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit 851abb5, at the five corners of the specification's limits: tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C), ff_cold and ff_hot (1.26 V, -40 and 85 C). "Extracted" means the extracted core with the feed, buffer and prescaler schematics, the lumped tank and the filter model. Every steady figure comes from a deck that starts settled and passes the drift test (frequency within 0.5 MHz, amplitude within 1 %, between the halves of its window); every start is judged from rest.
+Figures from `bash .ci/run` on a clean clone of commit 976cb0e, at the five corners of the specification's limits: tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C), ff_cold and ff_hot (1.26 V, -40 and 85 C). The last column says which blocks were drawn and extracted behind each row. "All leaves" means the core, the feed, the buffer, the limiter and the four divider stages, each extracted from its layout, with the lumped tank, the filter model, the pair wells' diode, the prescaler's inverters and output driver and the estimated wires between the blocks. Every steady figure comes from a deck that starts settled and passes the drift test (frequency within 0.5 MHz, amplitude within 1 %, between the halves of its window); every start is judged from rest.
 
-| Row | Limit | Worst | Corner | Source |
+| Row | Limit | Worst | Corner | Drawn and extracted |
 |---|---|---|---|---|
-| Lowest band at 1.0 V (code 7) | <= 2400 MHz | 2351.5 MHz | ss_cold | extracted |
-| Highest band at 0.2 V (code 0) | >= 2483.5 MHz | 2505.1 MHz | ff_hot | extracted |
-| Band overlap | >= 10 MHz | 32.9 MHz | ff_cold, code 6 | extracted |
-| KVCO, every band | 60 to 150 MHz/V | 72.2 to 100.4 MHz/V | ff_cold, ss_cold | extracted |
-| Differential peak amplitude | >= 600 mV | 1078 mV | ss_hot, code 7 | extracted |
-| Division by 16, whole VCO | 15.9 to 16.1 | 16.0 | every corner | extracted |
-| Power of core, buffer and prescaler | <= 16 mW | 14.74 mW | tt, code 7 | extracted |
-| Start-up to 90 %, 10 ns ramp from rest, en tied high, 1 mV seed | <= 50 ns | 28.0 ns | ss_hot, code 7 | extracted |
-| sg13_hv and sg13_lv device voltages | <= 3.3 V, <= 1.65 V | 2.53 V, 1.51 V | ff_cold, code 0 | extracted |
-| Junction forward voltage | <= 0.3 V | 0.196 V | ff_cold, code 7 | extracted |
-| Amplitude imbalance, 20 mismatch samples | <= 2 % | 0.103 % | tt | extracted |
-| Phase noise at 3 MHz | <= -122 dBc/Hz (stretch -126) | -136.4 dBc/Hz | ss_hot, code 7 | model estimate |
-| Model against the transistors at the tuning ends | <= 0.5 % | 0.176 % | ff_hot, code 7 | model and extracted |
-| Landing within a channel after the search | <= 20 MHz | 17.97 MHz | ss_hot | model with logic |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | logic (Icarus) |
-| band_select routing DRC and antenna violations | 0, 0 | 0, 0 | | routed layout |
-| band_select setup and hold slack, 5 % derate | >= 0 | 3.009 ns, 0.119 ns | slow, fast | routed layout |
-| Core alone with its tank, DRC and LVS clean | >= 600 mV | 1078 mV | ss_hot, code 7 | extracted |
-| Power-down supply current (project rows) | <= 1 uA at tt, <= 10 uA | 0.033 uA at tt, 2.82 uA | ff_hot | extracted |
-| Wake-up to 90 % from en, first rise and after 20 ns off (project row) | <= 50 ns | 12.4 ns | ss_hot, code 7 | extracted |
-| Band step at 0.6 V in the channels (project row) | <= 36 MHz | 36.88 MHz | ss_hot, code 3 | extracted, unmet |
-| 2f0 filter resonance at cs (project row) | 4.6 to 5.2 GHz | none between 3.44 and 7.82 GHz (`doc/runs/filter_sizing.txt`, a0b02d3) | every corner | extracted, unmet |
+| Lowest band at 1.0 V (code 7) | <= 2400 MHz | 2348.9 MHz | ss_cold | all leaves |
+| Highest band at 0.2 V (code 0) | >= 2483.5 MHz | 2502.2 MHz | ff_hot | all leaves |
+| Band overlap | >= 10 MHz | 32.8 MHz | ff_cold, code 6 | all leaves |
+| KVCO, every band | 60 to 150 MHz/V | 71.9 to 99.9 MHz/V | ff_cold, ss_cold | all leaves |
+| Differential peak amplitude | >= 600 mV | 1081 mV | ss_hot, code 7 | all leaves |
+| Division by 16, whole VCO | 15.9 to 16.1 | 16.0 | every corner | all leaves |
+| Power of core, buffer and prescaler | <= 16 mW | 14.85 mW | tt, code 7 | all leaves |
+| Start-up to 90 %, 10 ns ramp from rest, en tied high, 1 mV seed | <= 50 ns | 27.1 ns | ss_hot, code 7 | all leaves |
+| sg13_hv and sg13_lv device voltages | <= 3.3 V, <= 1.65 V | 2.54 V, 1.45 V | ff_cold, code 0 | all leaves |
+| Junction forward voltage | <= 0.3 V | 0.224 V | ff_cold, code 7 | all leaves |
+| Amplitude imbalance, 20 mismatch samples | <= 2 % | 0.084 % | tt | all leaves |
+| Phase noise at 3 MHz | <= -122 dBc/Hz (stretch -126) | -136.4 dBc/Hz | ss_hot, code 7 | model estimate on core, buffer and feed |
+| Model against the transistors at the tuning ends | <= 0.5 % | 0.178 % | ff_hot, code 7 | model and transistors, core, buffer and feed |
+| Landing within a channel after the search | <= 20 MHz | 17.81 MHz | ss_hot | model with logic, core, buffer and feed |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | none (logic in Icarus) |
+| band_select routing DRC and antenna violations | 0, 0 | 0, 0 | | band_select, routed |
+| band_select setup and hold slack, 5 % derate | >= 0 | 3.009 ns, 0.119 ns | slow, fast | band_select, routed |
+| Core alone with its tank, DRC, LVS and LEF clean | >= 600 mV | 1083.5 mV | ss_hot, code 7 | core (feed and buffer schematic) |
+| Buffer alone into the mixer model, the tank driven to about 0.5 V a node | >= 400 mV | 417.5 mV | ss_hot | buffer |
+| Limiter and one divider stage at 3.2 GHz, 0.4 V peak | 1.99 to 2.01 | 2.00 | tt, ss_cold, ff_hot | limiter, then the stage, each on its own |
+| Header drop at 10 mA | <= 30 mV | 26.4 mV | ss_hot | feed, with its straps' resistance |
+| Power-down supply current (project rows) | <= 1 uA at tt, <= 10 uA | 0.038 uA at tt, 3.21 uA | ff_hot | all leaves |
+| Wake-up to 90 % from en, first rise and after 20 ns off (project row) | <= 50 ns | 12.6 ns | ss_hot, code 7 | all leaves |
+| Band step at 0.6 V in the channels (project row) | <= 36 MHz | 36.77 MHz | ss_hot, code 3 | all leaves, unmet |
+| 2f0 filter resonance at cs (project row) | 4.6 to 5.2 GHz | none between 2.93 and 7.93 GHz | every corner | core, buffer and feed, unmet |
 
-The crossings of the specification's ranges that the locked corners leave out (slow transistors with low cap_cmim, fast with high) miss the lowest band at 1.0 V by up to 28 MHz, the edge bands at 0.6 V by up to 52 MHz and the step by up to 3.8 MHz; they are run in `signoff/crossings.toml` and listed in `signoff/pending` with their figures.
+The crossings of the specification's ranges that the locked corners leave out (slow transistors with low cap_cmim, fast with high) miss the lowest band at 1.0 V by up to 25 MHz, the highest band at 0.2 V by 1.3 MHz, the edge bands at 0.6 V by up to 48 MHz and the step by up to 3.6 MHz; they are run in `signoff/crossings.toml`, with every leaf drawn and extracted, and listed in `signoff/pending` with their figures.
 
 ## Modes
 
@@ -94,15 +116,15 @@ en high runs the VCO; en low powers it down. en may be tied to vdd, and the VCO 
 
 | Figure | Value | Corner | Source |
 |---|---|---|---|
-| Supply current with en low | 0.033 uA (tt), 0.055 uA (ss_hot), 2.82 uA (ff_hot) | | extracted, powerdown bench |
-| Start-up from a 10 ns supply ramp, en tied high, t90 | 12.6 to 28.0 ns | ff_cold code 0 to ss_hot code 7 | extracted, startup bench |
-| Wake-up from en through 1 kohm, t90, worse of the first rise and the rise after 20 ns off | 3.8 to 12.4 ns | ff_cold code 0 to ss_hot code 7 | extracted, wakeup bench |
-| Start-up assist, on after en rises | 43.7 ns (ff_hot), 72.1 ns (tt), 86.0 ns (ss_hot), 113.2 ns (ss_cold) | | extracted, wakeup bench |
+| Supply current with en low | 0.038 uA (tt), 0.063 uA (ss_hot), 3.21 uA (ff_hot) | | all leaves extracted, powerdown bench |
+| Start-up from a 10 ns supply ramp, en tied high, t90 | 12.5 to 27.1 ns | ff_cold code 0 to ss_hot code 7 | all leaves extracted, startup bench |
+| Wake-up from en through 1 kohm, t90, worse of the first rise and the rise after 20 ns off | 3.8 to 12.6 ns | ff_cold code 0 to ss_hot code 7 | all leaves extracted, wakeup bench |
+| Start-up assist, on after en rises | 43.7 ns (ff_hot), 72.0 ns (tt), 85.8 ns (ss_hot), 112.8 ns (ss_cold) | | all leaves extracted, wakeup bench |
 
-All from the run on 851abb5 above. The powerdown bench starts every node that a stopped block leaves floating at mid-supply, where its gates conduct hardest, and reads the current over the last 200 ns of 1.5 us; a current that still moves by more than 1 % of its reading (or 1 nA) over that window voids the figure. The wakeup bench starts from rest with en low, raises en after 100 ns, when the off bits' switch nodes have settled, drops it for 20 ns once the assist has run out, and raises it again; the amplitude it aims at is that of a settled run.
+All from the run on 976cb0e above. The powerdown bench starts every node that a stopped block leaves floating at mid-supply, where its gates conduct hardest, and reads the current over the last 200 ns of 1.5 us; a current that still moves by more than 1 % of its reading (or 1 nA) over that window voids the figure. The wakeup bench starts from rest with en low, raises en after 100 ns, when the off bits' switch nodes have settled, drops it for 20 ns once the assist has run out, and raises it again; the amplitude it aims at is that of a settled run.
 
-- **Supply switch** (`xschem/vco_feed.sch`). A 960/0.13 um sg13_lv PMOS header (96 fingers) in series with the 29 ohm rppd feed drops at most 30 mV at 10 mA at ss_hot. Its gate swings 0 to vdd only, so an lv device serves. A local inverter drives it, so the header sees vdd levels whatever drives en; its weak pull-down turns the header on over about 3 ns, which softens the inrush into the 20 pF bypass.
-- **Start-up assist.** A 400/0.13 um sg13_lv PMOS (40 fingers) across the rppd gives the pair the 0.26 V that the rppd drops at tt, while a timer runs: 83 kohm of rhigh (0.5 x 28 um) from en into a 1 pF MIM (26 x 26 um), read by two inverters. The timer charges from en, not vdd, so power-down draws nothing through it, and it runs when en is tied high and vdd ramps. It lasts at least 2.7 times the start that it carries at every corner (43.7 ns against 15.8 ns at ff_hot, 86.0 ns against 28.0 ns at ss_hot). A 2/0.13 um NMOS discharges the timer in about 3 ns while en is low, so a short power-down is followed by an assisted start (the wakeup bench's second rise).
+- **Supply switch** (`xschem/vco_feed.sch`, drawn by `layout/vco_feed.tcl`). A 1120/0.13 um sg13_lv PMOS header (112 fingers in seven rows) in series with the 29 ohm rppd feed drops 26.4 mV at 10 mA at ss_hot with its drawn straps' resistance extracted (24 mV for the device alone); the 960 um header of the schematic build dropped 31 mV once its straps were drawn. Its gate swings 0 to vdd only, so an lv device serves. A local inverter drives it, so the header sees vdd levels whatever drives en; its weak pull-down turns the header on over about 3 ns, which softens the inrush into the 20 pF bypass.
+- **Start-up assist.** A 400/0.13 um sg13_lv PMOS (40 fingers) across the rppd gives the pair the 0.26 V that the rppd drops at tt, while a timer runs: 83 kohm of rhigh (0.5 x 28 um) from en into a 1 pF MIM (26 x 26 um), read by two inverters. The timer charges from en, not vdd, so power-down draws nothing through it, and it runs when en is tied high and vdd ramps. It lasts at least 2.7 times the start that it carries at every corner (43.7 ns against 15.9 ns at ff_hot, 85.8 ns against 27.1 ns at ss_hot). A 2/0.13 um NMOS discharges the timer in about 3 ns while en is low, so a short power-down is followed by an assisted start (the wakeup bench's second rise).
 - **Buffer.** An 8/0.13 um header cuts its bias mirror's 13 kohm feed, and a 1/0.13 um NMOS pulls the bias, and through the 10 kohm gate feeds both input gates, to vss.
 - **Prescaler.** An 8/0.13 um header cuts the limiter's bias divider, so the limiter's output, the first stage's clock, rests low, and each TSPC stage holds qb at vdd; div16 rests low. No node is left to float toward mid-supply.
 - **Band search.** A counting window that reads under 2000 MHz, as en low gives, ends the search with error raised, done low and the code put back (Calibration, above).
@@ -128,7 +150,7 @@ These curves are the record `doc/runs/model_curves.txt` (`make doc/runs/model_cu
 
 ![Start-up at ss_hot, code 7](startup.png)
 
-The slowest start is in code 7 at ss_hot, from rest, with en tied high and a 1 mV differential seed at the start of a 10 ns supply ramp; the assist runs through the start (`make doc/startup.png` on 2a060c7, extracted core). It reaches 90 % of the settled amplitude in 28.0 ns (run on 851abb5).
+The slowest start is in code 7 at ss_hot, from rest, with en tied high and a 1 mV differential seed at the start of a 10 ns supply ramp; the assist runs through the start (`make doc/startup.png` on 2a060c7, extracted core with the periphery schematic). It reaches 90 % of the settled amplitude in 27.1 ns with every leaf drawn (run on 976cb0e).
 
 ## Phase noise and the 2f0 filter
 
@@ -148,9 +170,10 @@ The running core does not show the filter's sharp resonance at 2f0. The conducti
 | 2f0 filter resonating with the cs capacitance | Lf 1.2 nH, Q 8, lumped | In the running core no Lf resonates at 2f0 (above). 1.2 nH still cuts the pair's 2f0 current to a third or less. |
 | On-chip tank inductor | Lumped 2 nH, Q 10 tank outside the core | The specification's tank model. |
 | No output stage | Cascoded open-drain buffer into the mixer model, TSPC /16 prescaler | The mixer needs 0.4 V a side, and the search counts div16. |
-| -138.5 dBc/Hz at 3 MHz, 7 mW | -136.4 dBc/Hz at 3 MHz at the worst corner (model estimate), 14.7 mW with buffer and prescaler at tt | The lumped tank has a Q of 10, and the supply of 1.2 V allows less swing for the same tank loss; the buffer and prescaler add 3.45 to 3.70 mW at tt (`doc/runs/budget.txt`, settled, on a0b02d3). |
+| -138.5 dBc/Hz at 3 MHz, 7 mW | -136.4 dBc/Hz at 3 MHz at the worst corner (model estimate), 14.85 mW with buffer and prescaler at tt | The lumped tank has a Q of 10, and the supply of 1.2 V allows less swing for the same tank loss; the buffer and prescaler add 3.45 to 3.70 mW at tt (`doc/runs/budget.txt`, settled, on a0b02d3). |
 
 ## Limits of this datasheet
 
-- The feed, buffer and prescaler are not drawn, so their figures come from their schematics. band_select is routed by the stock flow, but its LVS is not run, because the flow's `make lvs` does not compare anything as installed.
+- The macro's top level is not drawn: the wires between the blocks are estimates, and the prescaler's enable inverters and output driver stay schematic. band_select is routed by the stock flow, but its LVS is not run, because the flow's `make lvs` does not compare anything as installed.
+- The records in `doc/runs/` and the curves drawn from them were made before the periphery was drawn, on the extracted core with the feed, buffer and prescaler from their schematics; each names its run.
 - Rows still unmet, with their best figures and the three attempts behind each, are listed in `signoff/pending` and `doc/failures.md`.
