@@ -166,29 +166,37 @@ Design records that are too long or too special for CI are make targets whose ou
 
 ## Bench times
 
-From the `bash .ci/run` above on 8 cores, which took 29 minutes (1747 s): under a minute for setup, tests and extraction (the Debian packages were already installed), 3 for `signoff/crossings.toml` and `signoff/vco_core.toml` side by side on four cores each, 23 for the rows of `signoff/vigtank.toml` and 3 for its planted faults. The Makefile's `signoff` target sets that schedule. The whole VCO's configuration runs 15 runs at once on the 8 cores, because the sign-off shares its cores evenly among the three planted faults and the bank fault reruns landing at five corners: with 15 they run together, where 8 gave them two cores and three rounds (14 of the 54 minutes of the run on 2a060c7). While the rows run, 15 single-thread runs share 8 cores with no loss of throughput, but each run's wall time then stretches by about 15/8.
+The Makefile's `signoff` target starts every configuration at once: the whole VCO's with 15 runs at a time on the 8 cores, because the sign-off shares a configuration's cores evenly among its planted faults and the bank fault reruns landing at five corners, the crossings' and the drawn core's with three each, and each drawn leaf's with one. Single-thread runs beyond the core count cost no throughput, so the time is about the CPU minutes below over 8, and each run's wall time stretches with the load.
 
-Mean and Longest are the wall time of one run, from its first to its last file. Wall minutes, summed, are runs times the mean. CPU minutes are what each bench costs one core: for the whole VCO's rows, which ran 15 to 8 cores, the summed wall minutes times 8/15, an estimate from the share of a core that each run had; for the crossings and the core, which ran one run to a core, the summed wall minutes. The whole VCO's rows come to about 171 CPU minutes, the crossings 11 and the core 6. The same rows took 54 minutes on 2a060c7 on 8 cores of a machine whose runs were slower: the crossings' band and plan runs, unchanged and at the same load, took 62 and 46 s there against 38 and 27 s here. The specification's aim is 30 minutes. This run was under it by under a minute; a second run, on a clean clone of 753f539 with the same benches, took 33 minutes (1982 s: 3.4 for the crossings and the core, 25.2 for the whole VCO's rows and 4.0 for its faults), so the aim is not confirmed and the `ci_time` row of `signoff/pending` stays open. The table below is of the first run.
+`bash .ci/run` on a clean clone of 1d23452 took RUN3 on 8 cores. The table is of the run on 976cb0e (59 minutes, 3523 s), whose configurations ran in two rounds: the others side by side first (9 minutes), then the whole VCO's rows (43) and its faults (7). Mean and Longest are the wall time of one run, from its first to its last file, and Wall minutes, summed, are runs times the mean. CPU minutes estimate what each bench costs one core: for the whole VCO's rows, which ran 15 to 8 cores, the summed wall minutes times 8/15; for the others, which ran about one run to a core, the summed wall minutes. The whole VCO's rows come to about 325 CPU minutes, the crossings 21, the drawn core 11 and the four leaves 6.
+
+The runs on this machine are slower than on the one that ran 851abb5 in 29 minutes: the drawn core's bench, which is the same there and here, took 226 s a run against 126 s, and the flow 444 s against 290 s. The drawn periphery adds about 8 % to a run of the whole VCO (band at ss_hot, code 0, alone: 66 s, against 61 s on 8409083 with the periphery schematic). The issue's 45 minutes and the specification's aim of 30 are both missed, with three attempts in `doc/failures.md`, and the `ci_time` row of `signoff/pending` stays open.
 
 | Configuration | Bench | Runs | Mean | Longest | Wall minutes, summed | CPU minutes |
 |---|---|---|---|---|---|---|
-| vigtank | band (three transients) | 40 | 85 s | 107 s | 56.6 | 30.2 |
-| vigtank | model (four drives, two transients) | 40 | 99 s | 112 s | 65.9 | 35.1 |
-| vigtank | plan (two transients) | 40 | 62 s | 79 s | 41.0 | 21.9 |
-| vigtank | wakeup (330 ns from rest and a 30 ns settled run) | 10 | 211 s | 231 s | 35.1 | 18.7 |
-| vigtank | pnoise (two transients, 16 .noise runs, two AC runs) | 40 | 49 s | 59 s | 32.8 | 17.5 |
-| vigtank | landing (20 drives, 96 searches in Icarus) | 5 | 362 s | 388 s | 30.2 | 16.1 |
-| vigtank | ratings (two ramps from rest with en cycled) | 4 | 329 s | 367 s | 22.0 | 11.7 |
-| vigtank | startup (from rest and a settled run) | 10 | 106 s | 140 s | 17.6 | 9.4 |
-| vigtank | imbalance | 20 | 34 s | 37 s | 11.3 | 6.0 |
-| vigtank | filter (one transient, eight AC runs) | 10 | 17 s | 24 s | 2.9 | 1.5 |
-| vigtank | powerdown (1.5 us with en low) | 5 | 6 s | 6 s | 0.5 | 0.3 |
-| vigtank | logic (Icarus: 120 searches, the dead-core searches and the reset test) | 1 | 19 s | 19 s | 0.3 | 0.2 |
-| vigtank | flow (stock OpenROAD flow, two OpenSTA corners) | 1 | 290 s | 290 s | 4.8 | 2.6 |
-| crossings | band | 6 | 38 s | 47 s | 3.8 | 3.8 |
-| crossings | plan | 15 | 27 s | 33 s | 6.9 | 6.9 |
-| crossings | prescaler | 3 | 6 s | 7 s | 0.3 | 0.3 |
-| vco_core | core (Magic's netlist, fingers unmerged) | 3 | 126 s | 158 s | 6.3 | 6.3 |
+| vigtank | model (four drives, two transients) | 40 | 198 s | 221 s | 132.3 | 70.6 |
+| vigtank | band (three transients, two at code 7 since 1d23452) | 40 | 155 s | 193 s | 103.6 | 55.3 |
+| vigtank | plan (two transients, one at code 7 since 1d23452) | 40 | 110 s | 140 s | 73.1 | 39.0 |
+| vigtank | wakeup (330 ns from rest and a 30 ns settled run) | 10 | 398 s | 453 s | 66.3 | 35.4 |
+| vigtank | pnoise (two transients, 16 .noise runs, two AC runs) | 40 | 98 s | 119 s | 65.6 | 35.0 |
+| vigtank | landing (20 drives, four at a time since 1d23452, 96 searches in Icarus) | 5 | 685 s | 727 s | 57.1 | 30.5 |
+| vigtank | ratings (two ramps from rest with en cycled) | 4 | 642 s | 716 s | 42.8 | 22.8 |
+| vigtank | startup (from rest and a settled run) | 10 | 201 s | 258 s | 33.5 | 17.9 |
+| vigtank | imbalance | 20 | 61 s | 66 s | 20.2 | 10.8 |
+| vigtank | flow (stock OpenROAD flow, two OpenSTA corners) | 1 | 444 s | 444 s | 7.4 | 3.9 |
+| vigtank | filter (one transient, eight AC runs) | 10 | 33 s | 42 s | 5.4 | 2.9 |
+| vigtank | powerdown (1.5 us with en low) | 5 | 9 s | 10 s | 0.8 | 0.4 |
+| vigtank | logic (Icarus: 120 searches, the dead-core searches and the reset test) | 1 | 48 s | 48 s | 0.8 | 0.4 |
+| crossings | plan | 15 | 50 s | 62 s | 12.6 | 12.6 |
+| crossings | band | 6 | 79 s | 88 s | 7.9 | 7.9 |
+| crossings | prescaler | 3 | 13 s | 14 s | 0.6 | 0.6 |
+| vco_core | core (Magic's netlist, fingers unmerged) | 3 | 226 s | 277 s | 11.3 | 11.3 |
+| vco_buffer | buffer_swing | 3 | 37 s | 56 s | 1.9 | 1.9 |
+| tspc_div2 | divider_stage | 3 | 32 s | 42 s | 1.6 | 1.6 |
+| vco_feed | feed_switch (resistance extracted) | 3 | 29 s | 38 s | 1.5 | 1.5 |
+| vco_limiter | divider_stage | 3 | 29 s | 38 s | 1.4 | 1.4 |
+
+In the run on 976cb0e each configuration took, from its start to its verdict, with its DRC on the kit's deck and its planted fault where it has one: vco_limiter 0.8 minutes, vco_buffer and tspc_div2 1.0 each, vco_feed 1.2 (its resistance extraction included), vco_core 5.0 and the crossings 7.9, all side by side; the whole VCO's then took 50 minutes, 6.5 of them for its faults.
 
 ## Kit rules
 

@@ -318,3 +318,12 @@ Figures are from the schematic unless said otherwise.
 - Symptom: the first LEF of the core listed the bank's switch-node labels as pins, and the sign-off's LEF check refused pins that are no ports.
 - Cause: the LEF was written from the GDS after KLayout had added the resistor implants. Magic reads that copy's labels back as text only, and makes a pin of each.
 - Fix: `layout/lef.tcl` reads the GDS that Magic wrote itself, whose ports it still knows. The metal is the same in both.
+
+## CI over the issue's 45 minutes with the drawn periphery
+
+- Symptom: `bash .ci/run` on a clean clone of 976cb0e took 59 minutes (3523 s) on 8 cores, against the 45 that the drawn periphery was to stay within: 9 for the other configurations side by side, 43 for the whole VCO's rows and 7 for its planted faults.
+- Cause: mostly this machine. The drawn core's bench, which the change leaves as it was, took 226 s a run against 126 s on 851abb5, and the flow 444 s against 290 s. The drawn periphery itself costs about 8 %: band at ss_hot, code 0, run alone here, took 66 s against 61 s on 8409083, whose buffer, feed and prescaler are schematics. The whole VCO's rows came to about 325 CPU minutes, against 171 on 851abb5. Two shares of the 59 minutes were idle cores: the crossings ran 7.5 minutes on three cores after the other configurations had ended, and the bank fault's five landing reruns, about 6 minutes each, ended the run on five cores.
+- Attempt 1, the schedule: every configuration starts with the whole VCO's, so that no core waits. With the others at a lower priority (feac2f4, 54 minutes) the drawn core's bench was starved by the whole VCO's runs and passed the sign-off's 30 minutes a run at every corner, so they keep the same priority.
+- Attempt 2: band and plan at code 7 no longer run a next band, which there is the same band again (one transient of each of the ten runs, about 5 CPU minutes).
+- Attempt 3: landing runs its ten pairs of model drives four at a time, each in its own folder. At tt alone it took 118 s (339 s of CPU), and the bank fault's reruns share the cores in place of ending the run one drive at a time.
+- Tried and not kept: KLU (band 65 s against 66 s, because the device models take the time), and reltol 1e-3 on band (51 s against 66 s, frequencies within 0.23 MHz), because reltol 1e-4 is what cured 'timestep too small' on the kit's MOS, and the accuracy that `doc/runs/integration.txt` records rests on it.
