@@ -102,9 +102,11 @@ built* (the part does not exist yet, listed in ``signoff/pending``).
      - Each deck at one corner within 4 minutes on one thread, the whole
        sign-off within 30 minutes; times recorded.
      - Times per bench in ``README.md``, and the CI log
-     - open: 29 minutes in all on 8 cores on a clean clone of 851abb5 and 33
-       on 753f539 with the same benches, against the 30 minute aim (44 to 47 minutes on
-       9cde416 and eab9e43, 54 on 2a060c7 on a slower machine); the record
+     - open: 56 minutes on 8 cores on a clean clone of 1d23452 and 59 on
+       976cb0e, with every analog leaf drawn, against the 30 minute aim; 29
+       minutes on 851abb5 and 33 on 753f539 with the periphery schematic, on
+       a machine whose runs were faster (44 to 47 minutes on 9cde416 and
+       eab9e43, 54 on 2a060c7 on a slower machine); the record
        below is of eab9e43, when CI was over
        the 30 minute aim and within the 120 minute limit of the project's
        CI, after three recorded attempts took it down from 73. The rows'
@@ -198,7 +200,7 @@ built* (the part does not exist yet, listed in ``signoff/pending``).
      - ``startup`` and ``wakeup`` on the extracted core, ``power`` at tt
      - covered: t90 28.0 ns from the supply ramp and 12.4 ns from en (ss_hot,
        code 7) against the 35 ns budget, run on 851abb5; power at tt 14.74 mW
-       against the 14.5 mW budget, rebalanced in the issue that follows the
+       against the 14.5 mW budget, rebalanced in the build that follows the
        drawn periphery
    * - RV6
      - A prescaler junction sat 14 mV from the limit.
@@ -296,6 +298,9 @@ built* (the part does not exist yet, listed in ``signoff/pending``).
        fault's five landing reruns run together.
      - the README's bench times, and the ``ci_time`` row of
        ``signoff/pending`` against the specification's 30 minutes
-     - covered for the issue's 45 minutes: 29 minutes on 851abb5 and 33 on
+     - covered for the architecture's 45 minutes then: 29 minutes on 851abb5 and 33 on
        753f539 (54 on 2a060c7, on a machine with slower runs, before the
-       schedule); open against 30, which the second run missed
+       schedule); open against 30. With every analog leaf drawn, 59 minutes on
+       976cb0e and 56 on 1d23452, with every configuration started together,
+       on a machine whose runs are slower again; open against 45, with three
+       attempts in ``doc/failures.md``

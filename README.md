@@ -23,25 +23,9 @@ vigtank is a 2.4 GHz ISM-band LC VCO hard macro for a low-power radio transceive
                   -> gate0..2, bias0..2, hold_vtune (tuning held at 0.6 V), busy, done, error
 ```
 
-## Drawn blocks
-
-Each drawn block has a configuration of kind analog in `signoff/`, which checks its DRC with the kit's deck, its LVS and its LEF abstract, and holds one short row on that block alone. The areas are the sign-off's figures (bounding boxes) from `bash .ci/run` on a clean clone of 976cb0e.
-
-| Block | Script | Area | Row on the block alone | Picture |
-|---|---|---|---|---|
-| vco_core | `layout/vco_core.tcl` | 24,631 um2 (99.6 x 247.4 um) | core_amplitude: 1083.5 mV at ss_hot, code 7 (at least 600 mV) | `doc/layout_vco_core.png` |
-| vco_feed | `layout/vco_feed.tcl` | 17,252 um2 (147.0 x 117.4 um) | header_drop: 26.4 mV at 10 mA at ss_hot, straps' resistance extracted (at most 30 mV) | `doc/layout_vco_feed.png` |
-| vco_buffer | `layout/vco_buffer.tcl` | 800 um2 (42.3 x 18.9 um) | buffer_swing: 417.5 mV at each output at ss_hot (at least 400 mV) | `doc/layout_vco_buffer.png` |
-| vco_limiter | `layout/vco_limiter.tcl` | 151 um2 (13.8 x 11.0 um) | stage_divides: 2.00 at tt, ss_cold and ff_hot (1.99 to 2.01) | `doc/layout_vco_limiter.png` |
-| tspc_div2 | `layout/tspc_div2.tcl` | 48.6 um2 (7.3 x 6.7 um), four in the prescaler | stage_divides: 2.00 at tt, ss_cold and ff_hot (1.99 to 2.01) | `doc/layout_tspc_div2.png` |
-
-With band_select's die of 32,360 um2 from its flow (179.9 x 179.9 um), the blocks add up to 75,390 um2, of which 43,029 um2 are analog. That is not the macro's outline, which needs a top level that places and wires the blocks. The prescaler's enable inverters and output driver (six small transistors in `spice/vco_prescaler.spice`) are not drawn either.
-
-![Drawn core](doc/layout_vco_core.png)
-
 ## Results
 
-Figures are from `bash .ci/run` on a clean clone of commit 976cb0e on 2026-12-26 with an empty HOME, at the five corners of the specification's limits. The run took 59 minutes on 8 cores (see Bench times). The last column says which blocks were drawn and extracted in the run behind each row. "All" means every analog leaf: the core, the buffer, the supply switch (vco_feed), the limiter and the four divider stages, each Magic's extraction of its script with the fingers merged. The tank and filter inductors, the pair wells' junction (a kit diode), the prescaler's enable inverters and output driver and the wires between the blocks stay models and schematics in every run, because the top level is not drawn. Model rows come from the model built in the same run on describing-function runs of the loaded core at that corner (core, buffer and feed extracted). Every steady figure is read from a deck that starts settled and passes the drift test (frequency within 0.5 MHz and amplitude within 1 % between the two halves of its window); every start is judged from rest. The worst corner is given.
+Figures are from `bash .ci/run` on a clean clone of commit 976cb0e on 2026-12-26 with an empty HOME, at the five corners of the specification's limits, and a second run on a clean clone of 1d23452, with the same circuits and a new schedule, read every figure the same. The runs took 59 and 56 minutes on 8 cores (see Bench times). The last column says which blocks were drawn and extracted in the run behind each row. "All" means every analog leaf: the core, the buffer, the supply switch (vco_feed), the limiter and the four divider stages, each Magic's extraction of its script with the fingers merged. The tank and filter inductors, the pair wells' junction (a kit diode), the prescaler's enable inverters and output driver and the wires between the blocks stay models and schematics in every run, because the top level is not drawn. Model rows come from the model built in the same run on describing-function runs of the loaded core at that corner (core, buffer and feed extracted). Every steady figure is read from a deck that starts settled and passes the drift test (frequency within 0.5 MHz and amplitude within 1 % between the two halves of its window); every start is judged from rest. The worst corner is given.
 
 | Row | Limit | Worst | Where | Status | Drawn and extracted |
 |---|---|---|---|---|---|
@@ -66,7 +50,7 @@ Figures are from `bash .ci/run` on a clean clone of commit 976cb0e on 2026-12-26
 | Flow of band_select: routing DRC, antennas | 0, 0 | 0, 0 | | met | band_select, routed |
 | Flow of band_select: setup and hold slack, slow and fast with 5 % derate | >= 0 ns | 3.009 ns, 0.119 ns | slow (setup), fast (hold) | met | band_select, routed |
 | Edge bands at 0.6 V (project rows) | code 0 >= 2462, code 7 <= 2420 MHz | 2472.0, 2392.7 MHz | ff_hot, ss_cold | met | all |
-| Band step at 0.6 V in the channels (project row) | <= 36 MHz | 36.77 MHz | ss_hot, code 3 | missed, listed; the plan is re-centred in the power-rebalance issue | all |
+| Band step at 0.6 V in the channels (project row) | <= 36 MHz | 36.77 MHz | ss_hot, code 3 | missed, listed; the plan is re-centred when the power is rebalanced | all |
 | Buffer output into the mixer model (project row) | >= 400 mV | 413 mV | ss_hot, code 0 | met | all |
 | Junction budget (project row) | <= 0.28 V | 0.224 V | ff_cold, code 7 | met | all |
 | Filter resonance at cs, running core (project row) | 4.6 to 5.2 GHz | 2.74 to 2.93 or 7.93 to 8.46 GHz | every corner | missed, three attempts | core, buffer, feed |
@@ -83,9 +67,25 @@ Figures are from `bash .ci/run` on a clean clone of commit 976cb0e on 2026-12-26
 
 Every unmet row stands in `signoff/pending`, with its figure and reason. Design failures met on the way, with their causes, fixes and attempt counts, are in `doc/failures.md`. The design-review findings and what covers each are in `doc/design_review.rst`.
 
+## Drawn blocks
+
+Each drawn block has a configuration of kind analog in `signoff/`, which checks its DRC with the kit's deck, its LVS and its LEF abstract, and holds one short row on that block alone. The areas are the sign-off's figures (bounding boxes) from `bash .ci/run` on a clean clone of 976cb0e.
+
+| Block | Script | Area | Row on the block alone | Picture |
+|---|---|---|---|---|
+| vco_core | `layout/vco_core.tcl` | 24,631 um2 (99.6 x 247.4 um) | core_amplitude: 1083.5 mV at ss_hot, code 7 (at least 600 mV) | `doc/layout_vco_core.png` |
+| vco_feed | `layout/vco_feed.tcl` | 17,252 um2 (147.0 x 117.4 um) | header_drop: 26.4 mV at 10 mA at ss_hot, straps' resistance extracted (at most 30 mV) | `doc/layout_vco_feed.png` |
+| vco_buffer | `layout/vco_buffer.tcl` | 800 um2 (42.3 x 18.9 um) | buffer_swing: 417.5 mV at each output at ss_hot (at least 400 mV) | `doc/layout_vco_buffer.png` |
+| vco_limiter | `layout/vco_limiter.tcl` | 151 um2 (13.8 x 11.0 um) | stage_divides: 2.00 at tt, ss_cold and ff_hot (1.99 to 2.01) | `doc/layout_vco_limiter.png` |
+| tspc_div2 | `layout/tspc_div2.tcl` | 48.6 um2 (7.3 x 6.7 um), four in the prescaler | stage_divides: 2.00 at tt, ss_cold and ff_hot (1.99 to 2.01) | `doc/layout_tspc_div2.png` |
+
+With band_select's die of 32,360 um2 from its flow (179.9 x 179.9 um), the blocks add up to 75,390 um2, of which 43,029 um2 are analog. That is not the macro's outline, which needs a top level that places and wires the blocks. The prescaler's enable inverters and output driver (six small transistors in `spice/vco_prescaler.spice`) are not drawn either.
+
+![Drawn core](doc/layout_vco_core.png)
+
 ## Budgets
 
-The architecture sets budgets below the specification's limits for the second build and its revision for the product. The figures are from the sign-off run above, with every analog leaf drawn and extracted, and from the records in `doc/runs/`, each made by the make target of the same name. Every record but `integration.txt` (remade on 851abb5) was remade on a0b02d3, before the periphery was drawn: on the extracted core with the feed, buffer and prescaler from their schematics, with the header, the assist, the power-down devices and the settled decks. The records of steady figures (`budget.txt`, `filter_effect.txt`, `crossings.txt`) start settled and pass the drift test. They are remade on the drawn macro in the issue that rebalances the power.
+The architecture sets budgets below the specification's limits for the second build and its revision for the product. The figures are from the sign-off run above, with every analog leaf drawn and extracted, and from the records in `doc/runs/`, each made by the make target of the same name. Every record but `integration.txt` (remade on 851abb5) was remade on a0b02d3, before the periphery was drawn: on the extracted core with the feed, buffer and prescaler from their schematics, with the header, the assist, the power-down devices and the settled decks. The records of steady figures (`budget.txt`, `filter_effect.txt`, `crossings.txt`) start settled and pass the drift test. They are remade on the drawn macro when the power is rebalanced.
 
 | Budget | Aim | Today | Where from |
 |---|---|---|---|
@@ -168,9 +168,9 @@ Design records that are too long or too special for CI are make targets whose ou
 
 The Makefile's `signoff` target starts every configuration at once: the whole VCO's with 15 runs at a time on the 8 cores, because the sign-off shares a configuration's cores evenly among its planted faults and the bank fault reruns landing at five corners, the crossings' and the drawn core's with three each, and each drawn leaf's with one. Single-thread runs beyond the core count cost no throughput, so the time is about the CPU minutes below over 8, and each run's wall time stretches with the load.
 
-`bash .ci/run` on a clean clone of 1d23452 took RUN3 on 8 cores. The table is of the run on 976cb0e (59 minutes, 3523 s), whose configurations ran in two rounds: the others side by side first (9 minutes), then the whole VCO's rows (43) and its faults (7). Mean and Longest are the wall time of one run, from its first to its last file, and Wall minutes, summed, are runs times the mean. CPU minutes estimate what each bench costs one core: for the whole VCO's rows, which ran 15 to 8 cores, the summed wall minutes times 8/15; for the others, which ran about one run to a core, the summed wall minutes. The whole VCO's rows come to about 325 CPU minutes, the crossings 21, the drawn core 11 and the four leaves 6.
+`bash .ci/run` on a clean clone of 1d23452 took 56 minutes (3340 s) on 8 cores: under a minute for setup, tests and extraction, then every configuration together, where the others had ended after 22 minutes, the whole VCO's rows ran to minute 51 and its faults took 4.6 more. It read every figure of every configuration the same as the run on 976cb0e. The table is of the run on 976cb0e (59 minutes, 3523 s), whose configurations ran in two rounds: the others side by side first (9 minutes), then the whole VCO's rows (43) and its faults (7). Mean and Longest are the wall time of one run, from its first to its last file, and Wall minutes, summed, are runs times the mean. CPU minutes estimate what each bench costs one core: for the whole VCO's rows, which ran 15 to 8 cores, the summed wall minutes times 8/15; for the others, which ran about one run to a core, the summed wall minutes. The whole VCO's rows come to about 325 CPU minutes, the crossings 21, the drawn core 11 and the four leaves 6.
 
-The runs on this machine are slower than on the one that ran 851abb5 in 29 minutes: the drawn core's bench, which is the same there and here, took 226 s a run against 126 s, and the flow 444 s against 290 s. The drawn periphery adds about 8 % to a run of the whole VCO (band at ss_hot, code 0, alone: 66 s, against 61 s on 8409083 with the periphery schematic). The issue's 45 minutes and the specification's aim of 30 are both missed, with three attempts in `doc/failures.md`, and the `ci_time` row of `signoff/pending` stays open.
+The runs on this machine are slower than on the one that ran 851abb5 in 29 minutes: the drawn core's bench, which is the same there and here, took 226 s a run against 126 s, and the flow 444 s against 290 s. The drawn periphery adds about 8 % to a run of the whole VCO (band at ss_hot, code 0, alone: 66 s, against 61 s on 8409083 with the periphery schematic). The architecture's budget of 45 minutes and the specification's aim of 30 are both missed, with three attempts in `doc/failures.md`, and the `ci_time` row of `signoff/pending` stays open.
 
 | Configuration | Bench | Runs | Mean | Longest | Wall minutes, summed | CPU minutes |
 |---|---|---|---|---|---|---|

@@ -78,7 +78,7 @@ div16 runs at up to about 170 MHz and is counted in its own clock domain. The wi
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit 976cb0e, at the five corners of the specification's limits: tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C), ff_cold and ff_hot (1.26 V, -40 and 85 C). The last column says which blocks were drawn and extracted behind each row. "All leaves" means the core, the feed, the buffer, the limiter and the four divider stages, each extracted from its layout, with the lumped tank, the filter model, the pair wells' diode, the prescaler's inverters and output driver and the estimated wires between the blocks. Every steady figure comes from a deck that starts settled and passes the drift test (frequency within 0.5 MHz, amplitude within 1 %, between the halves of its window); every start is judged from rest.
+Figures from `bash .ci/run` on a clean clone of commit 976cb0e (and the same from a clean clone of 1d23452), at the five corners of the specification's limits: tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, -40 and 85 C), ff_cold and ff_hot (1.26 V, -40 and 85 C). The last column says which blocks were drawn and extracted behind each row. "All leaves" means the core, the feed, the buffer, the limiter and the four divider stages, each extracted from its layout, with the lumped tank, the filter model, the pair wells' diode, the prescaler's inverters and output driver and the estimated wires between the blocks. Every steady figure comes from a deck that starts settled and passes the drift test (frequency within 0.5 MHz, amplitude within 1 %, between the halves of its window); every start is judged from rest.
 
 | Row | Limit | Worst | Corner | Drawn and extracted |
 |---|---|---|---|---|

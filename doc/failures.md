@@ -268,13 +268,13 @@ Figures are from the schematic unless said otherwise.
 
 - Symptom: with the steady decks settled, channel_step_slow at ss_cold_hv read 37.77 MHz from code 3 and 36.28 MHz from code 4 (34.96 from code 5) in the full CI run on b1b9d58, against 36; the unsettled reading had met it.
 - Cause: the old window caught each band while the on bits' switch nodes were still pumped high, which raised the upper codes most; settled, the codes with more bits on fall further and the steps between them grow by 1 to 2 MHz.
-- Fix: none in this issue, which only makes the reading honest. The row is pending with its figures; the plan is re-centred with the core's current in the issue that rebalances the power, which moves every band.
+- Fix: none in this build, which only makes the reading honest. The row is pending with its figures; the plan is re-centred with the core's current when the power is rebalanced, which moves every band.
 
 ## channel_step over 36 MHz at the locked corners on the settled reading
 
 - Symptom: in `bash .ci/run` on a clean clone of 2a060c7, channel_step read 36.88 MHz at ss_hot from code 3, 36.20 from code 4 and 36.65 at ss_cold from code 4, against the architecture's 36. The landing row, which the budget serves, read 17.97 MHz at ss_hot against 20 in the same run.
 - Cause: as for channel_step_slow: the settled reading lowers the codes with more bits on further than the others, so the steps in the middle codes at the slow corners grow by about 1 MHz.
-- Fix: none in this issue. The row is pending with its figures; the plan is re-centred in the issue that rebalances the power, which moves every band.
+- Fix: none in this build. The row is pending with its figures; the plan is re-centred when the power is rebalanced, which moves every band.
 
 ## imbalance: no operating point for one mismatch sample
 
@@ -290,11 +290,11 @@ Figures are from the schematic unless said otherwise.
 
 ## CI over 45 minutes with the new benches
 
-- Symptom: `bash .ci/run` on a clean clone of 2a060c7 took 54 minutes on 8 cores, against the issue's 45: 3 for the crossings, 4 for the drawn core, 32 for the whole VCO's rows and 14 for its planted faults.
+- Symptom: `bash .ci/run` on a clean clone of 2a060c7 took 54 minutes on 8 cores, against the architecture's budget of 45: 3 for the crossings, 4 for the drawn core, 32 for the whole VCO's rows and 14 for its planted faults.
 - Cause: the sign-off shares its cores evenly among a configuration's planted faults, so with three faults on 8 cores the bank fault had two, and ran its five landing reruns (about 4 minutes each) in three rounds while six cores stood idle. The crossings and the drawn core ran one after the other, the core's three runs on three of the 8 cores. The wakeup bench added 37 CPU minutes, and the feed's header, assist and timer made every drive of the model about 15 % slower (one drive at tt, code 7: 7.8 s with the feed against 6.5 s with the rppd and bypass alone, run alone on this machine).
 - Attempt that did not help: a drive at 10 ps instead of 5 ps took 6542 time points instead of 8665 but no less time (7.7 against 7.8 s), because the step is held by the truncation error and not by the maximum step; it read within 0.24 MHz of the 2 ps drive (`doc/runs/integration.txt`), and the drive stays at 5 ps.
 - Fix: the Makefile's `signoff` target runs the crossings and the drawn core side by side on four cores each, then the whole VCO with 15 runs at once on the 8 cores, so that its faults get five each and the bank fault's five reruns run together. `bash .ci/run` on a clean clone of 851abb5 then took 29 minutes: 3 for the crossings and the core, 23 for the whole VCO's rows and 3 for its faults. That run's machine ran the same unchanged crossings runs about 1.6 times faster than the one of 2a060c7, so the two totals are not one comparison; the faults' 14 minutes against 3 and the side-by-side 3 minutes against 7 are the schedule's.
-- Second run: `bash .ci/run` on a clean clone of 753f539, with the same benches and rows, took 33 minutes (3.4 for the crossings and the core, 25.2 for the whole VCO's rows, 4.0 for its faults). The issue's 45 minutes hold in both runs; the specification's aim of 30 was met in one of the two, so `ci_time` stays in `signoff/pending`.
+- Second run: `bash .ci/run` on a clean clone of 753f539, with the same benches and rows, took 33 minutes (3.4 for the crossings and the core, 25.2 for the whole VCO's rows, 4.0 for its faults). The architecture's 45 minutes hold in both runs; the specification's aim of 30 was met in one of the two, so `ci_time` stays in `signoff/pending`.
 
 ## Header drop over its budget with the drawn straps
 
@@ -319,11 +319,12 @@ Figures are from the schematic unless said otherwise.
 - Cause: the LEF was written from the GDS after KLayout had added the resistor implants. Magic reads that copy's labels back as text only, and makes a pin of each.
 - Fix: `layout/lef.tcl` reads the GDS that Magic wrote itself, whose ports it still knows. The metal is the same in both.
 
-## CI over the issue's 45 minutes with the drawn periphery
+## CI over the architecture's 45 minutes with the drawn periphery
 
 - Symptom: `bash .ci/run` on a clean clone of 976cb0e took 59 minutes (3523 s) on 8 cores, against the 45 that the drawn periphery was to stay within: 9 for the other configurations side by side, 43 for the whole VCO's rows and 7 for its planted faults.
 - Cause: mostly this machine. The drawn core's bench, which the change leaves as it was, took 226 s a run against 126 s on 851abb5, and the flow 444 s against 290 s. The drawn periphery itself costs about 8 %: band at ss_hot, code 0, run alone here, took 66 s against 61 s on 8409083, whose buffer, feed and prescaler are schematics. The whole VCO's rows came to about 325 CPU minutes, against 171 on 851abb5. Two shares of the 59 minutes were idle cores: the crossings ran 7.5 minutes on three cores after the other configurations had ended, and the bank fault's five landing reruns, about 6 minutes each, ended the run on five cores.
 - Attempt 1, the schedule: every configuration starts with the whole VCO's, so that no core waits. With the others at a lower priority (feac2f4, 54 minutes) the drawn core's bench was starved by the whole VCO's runs and passed the sign-off's 30 minutes a run at every corner, so they keep the same priority.
 - Attempt 2: band and plan at code 7 no longer run a next band, which there is the same band again (one transient of each of the ten runs, about 5 CPU minutes).
 - Attempt 3: landing runs its ten pairs of model drives four at a time, each in its own folder. At tt alone it took 118 s (339 s of CPU), and the bank fault's reruns share the cores in place of ending the run one drive at a time.
+- Result: `bash .ci/run` on a clean clone of 1d23452, with all three, took 56 minutes (3340 s) and read every figure the same. The rows' CPU time, not the schedule, sets the time on this machine, so the architecture's 45 minutes stay missed and `ci_time` stays in `signoff/pending`.
 - Tried and not kept: KLU (band 65 s against 66 s, because the device models take the time), and reltol 1e-3 on band (51 s against 66 s, frequencies within 0.23 MHz), because reltol 1e-4 is what cured 'timestep too small' on the kit's MOS, and the accuracy that `doc/runs/integration.txt` records rests on it.
