@@ -15,7 +15,7 @@ def assemble(folder, route="route_clean.log", drc=None, slow="sta_slow.rpt", fas
     reports.mkdir()
     logs.mkdir()
     results.mkdir()
-    shutil.copy(CASES / "final_head.def", results / flow.FINAL_DEF)
+    shutil.copy(CASES / "final_head_def.txt", results / flow.FINAL_DEF)
     shutil.copy(CASES / route, logs / flow.ROUTE_LOG)
     shutil.copy(CASES / "drt_antennas.log", reports / flow.ANTENNA_REPORT)
     if drc:
@@ -144,7 +144,7 @@ def test_route_log_without_a_count_fails(tmp_path, message):
 ])
 def test_die_that_is_no_rectangle_or_has_no_units_fails(tmp_path, area_line, units_line):
     reports, logs, results = assemble(tmp_path)
-    text = (CASES / "final_head.def").read_text()
+    text = (CASES / "final_head_def.txt").read_text()
     text = text.replace("DIEAREA ( 0 0 ) ( 179890 150000 ) ;", area_line)
     text = text.replace("UNITS DISTANCE MICRONS 1000 ;", units_line)
     (results / flow.FINAL_DEF).write_text(text)
@@ -154,7 +154,7 @@ def test_die_that_is_no_rectangle_or_has_no_units_fails(tmp_path, area_line, uni
 
 def test_die_area_scales_with_the_units(tmp_path):
     reports, logs, results = assemble(tmp_path)
-    text = (CASES / "final_head.def").read_text().replace("MICRONS 1000", "MICRONS 2000")
+    text = (CASES / "final_head_def.txt").read_text().replace("MICRONS 1000", "MICRONS 2000")
     (results / flow.FINAL_DEF).write_text(text)
     assert flow.figures(reports, logs, results)["die_area_um2"] == pytest.approx(179.89 * 150.0 / 4)
 

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from vigtank import measure
 from vigtank.measure import (Device, MeasureError, NotOscillating, Unsettled, amplitude, channel_step, crossings,
                              divide_ratio, envelope, frequency, imbalance_pct, mean_power,
                              peak_to_peak, settled, stress, t90, worst)
@@ -293,3 +294,24 @@ def test_settled_fails_on_a_garbled_or_short_waveform():
         settled(t, sine(t), 19.5e-9)
     with pytest.raises(MeasureError):
         settled(t, np.zeros_like(t), 4e-9)
+
+
+@pytest.mark.parametrize("early, late", [(1.0, 1.05), (1.05, 1.0)])
+def test_steady_voids_a_reading_that_moves_between_its_halves(early, late):
+    t = np.linspace(0, 20e-9, 2001)
+    v = np.where(t < 15e-9, early, late)
+    with pytest.raises(measure.Unsettled):
+        measure.steady(t, v, 10e-9, measure.mean, 0.01, 0.0, "the level")
+    # A floor larger than the move lets it stand, read over the whole window
+    assert measure.steady(t, v, 10e-9, measure.mean, 0.01, 0.1, "the level") == pytest.approx((early + late) / 2, rel=1e-3)
+
+
+def test_steady_reads_a_level_that_holds():
+    t = np.linspace(0, 20e-9, 2001)
+    assert measure.steady(t, 0.8 + 0 * t, 10e-9, measure.mean, 0.01, 0.0, "the level") == pytest.approx(0.8)
+
+
+def test_steady_outside_the_waveform_fails():
+    t = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.steady(t, 0.8 + 0 * t, 30e-9, measure.mean, 0.01, 0.0, "the level")

@@ -20,18 +20,6 @@ def _column(table, name):
     return table[name]
 
 
-def _halves(time, values, start, reading, drift, floor, what):
-    """A steady reading over the window from start, void while it differs between the window's halves."""
-    middle = (start + time[-1]) / 2
-    whole = reading(time, values, start)
-    early = reading(time, values, start, middle)
-    late = reading(time, values, middle)
-    if abs(late - early) > max(drift * abs(whole), floor):
-        raise measure.Unsettled(f"{what} moves from {early:.6g} to {late:.6g} between the halves of "
-                                f"{start * 1e9:.1f} to {time[-1] * 1e9:.1f} ns")
-    return whole
-
-
 def buffer_swing(folder):
     table = waveform.read_table(folder / "buffer_swing.txt")
     time = table["time"]
@@ -52,7 +40,7 @@ def divider_stage(folder):
     def ratio(t, output, first, last=None):
         return measure.divide_ratio(t, _column(table, "v(in)"), output, first, last)
 
-    figure("ratio", _halves(time, _column(table, "v(half)"), start, ratio, STAGE_RATIO_DRIFT, 0.0,
+    figure("ratio", measure.steady(time, _column(table, "v(half)"), start, ratio, STAGE_RATIO_DRIFT, 0.0,
                             "the division ratio"))
     figure("clock_swing_v", measure.peak_to_peak(time, _column(table, "v(clock)"), start))
 
@@ -62,12 +50,12 @@ def feed_switch(folder):
     time = on["time"]
     start = time[-1] - DC_READ
     vdd = _column(on, "v(vdd)")
-    drop = _halves(time, vdd - _column(on, "v(xfeed.head)"), start, measure.mean, DC_DRIFT, DROP_FLOOR,
+    drop = measure.steady(time, vdd - _column(on, "v(xfeed.head)"), start, measure.mean, DC_DRIFT, DROP_FLOOR,
                    "the header's drop")
     if drop < 0:
         raise measure.MeasureError(f"the header's drop is negative ({drop * 1e3:.3g} mV), so the supply feeds nothing")
     figure("drop_mv", drop * 1e3)
-    feed_drop = _halves(time, vdd - _column(on, "v(feed)"), start, measure.mean, DC_DRIFT, DROP_FLOOR,
+    feed_drop = measure.steady(time, vdd - _column(on, "v(feed)"), start, measure.mean, DC_DRIFT, DROP_FLOOR,
                         "the feed's drop")
     figure("feed_drop_mv", feed_drop * 1e3)
 

@@ -114,6 +114,20 @@ def settled(t, v, start, stop=None):
     return whole
 
 
+def steady(t, v, start, reading, drift, floor, what):
+    """reading(t, v, start[, stop]) over the window from start, raising Unsettled while its two halves differ by
+    more than drift of the whole reading or floor, whichever is larger."""
+    stop = _window(t, v, start)[0][-1]
+    middle = (start + stop) / 2
+    whole = reading(t, v, start)
+    early = reading(t, v, start, middle)
+    late = reading(t, v, middle)
+    if abs(late - early) > max(drift * abs(whole), floor):
+        raise Unsettled(f"{what} moves from {early:.6g} to {late:.6g} between the halves of "
+                        f"{start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    return whole
+
+
 def envelope(t, v):
     t, v = _signal(t, v)
     positive = v >= 0

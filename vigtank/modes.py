@@ -120,17 +120,12 @@ def powerdown(folder):
     swing = measure.peak_to_peak(time, table["v(xvco.tp)"] - table["v(xvco.tn)"], start)
     if swing > 0.01:
         raise measure.MeasureError(f"the tank swings {swing * 1e3:.0f} mV peak to peak with en low")
-    current = -measure.mean(time, table["i(vsup)"], start)
-    if current < 0:
-        raise measure.MeasureError(f"the supply sinks {-current * 1e6:.3g} uA")
-
     # The nodes started at mid-supply drain for microseconds; a current that
     # still moves between the halves of the window is not the steady one.
-    middle = start + POWERDOWN_WINDOW / 2
-    halves = [-measure.mean(time, table["i(vsup)"], start, middle), -measure.mean(time, table["i(vsup)"], middle)]
-    if abs(halves[1] - halves[0]) > max(POWERDOWN_DRIFT * current, POWERDOWN_DRIFT_FLOOR):
-        raise measure.Unsettled(f"the supply current moves from {halves[0] * 1e6:.4g} to {halves[1] * 1e6:.4g} uA "
-                                "between the halves of its window")
+    current = measure.steady(time, -table["i(vsup)"], start, measure.mean, POWERDOWN_DRIFT, POWERDOWN_DRIFT_FLOOR,
+                             "the supply current")
+    if current < 0:
+        raise measure.MeasureError(f"the supply sinks {-current * 1e6:.3g} uA")
     figure("pd_current_ua", current * 1e6)
 
 
