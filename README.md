@@ -85,29 +85,29 @@ With band_select's die of 32,360 um2 from its flow (179.9 x 179.9 um), the block
 
 ## Budgets
 
-The architecture sets budgets below the specification's limits for the second build and its revision for the product. The figures are from the sign-off run above, with every analog leaf drawn and extracted, and from the records in `doc/runs/`, each made by the make target of the same name. Every record but `integration.txt` (remade on 851abb5) was remade on a0b02d3, before the periphery was drawn: on the extracted core with the feed, buffer and prescaler from their schematics, with the header, the assist, the power-down devices and the settled decks. The records of steady figures (`budget.txt`, `filter_effect.txt`, `crossings.txt`) start settled and pass the drift test. They are remade on the drawn macro when the power is rebalanced.
+The architecture sets budgets below the specification's limits for the second build and its revision for the product. The figures are from the sign-off run above, with every analog leaf drawn and extracted, and from the records in `doc/runs/`, each made by the make target of the same name. Every record was remade by `make records` on 2b7df53, whose circuits are those of the CI runs above, with every analog leaf drawn and extracted; the loop-gain record keeps the pair and the bank as schematic leaves. The records of steady figures (`budget.txt`, `filter_effect.txt`, `crossings.txt`) start settled and pass the drift test.
 
 | Budget | Aim | Today | Where from |
 |---|---|---|---|
 | Edge bands at 0.6 V, locked corners | f(0) >= 2462, f(7) <= 2420 MHz | 2472.0 (ff_hot), 2392.7 MHz (ss_cold) | sign-off run |
-| Edge bands at 0.6 V, crossings | as above | 2452.3 (ff_hot_mimhigh), 2468.4 MHz (ss_cold_mimlow); the supply crossings meet both | sign-off run; `doc/runs/crossings.txt` (a0b02d3, periphery schematic) read 2454.9 and 2471.5 MHz |
+| Edge bands at 0.6 V, crossings | as above | 2452.3 (ff_hot_mimhigh), 2468.4 MHz (ss_cold_mimlow); the supply crossings meet both | sign-off run, and `doc/runs/crossings.txt`, which reads the same |
 | Band step at 0.6 V in the codes that reach the channels | <= 36 MHz | up to 36.77 (locked, ss_hot from code 3), 37.66 (ss_cold_hv), 39.64 MHz (ff_cold_mimhigh) | sign-off run |
-| Centre spread at 0.6 V, code 4 | about 200 MHz | 142.6 MHz over the locked corners (2502.4 at ss_cold to 2359.7 at ff_hot); 247.9 MHz with the crossings (2558.3 at ss_cold_mimlow to 2310.4 at ff_hot_mimhigh), settled, periphery schematic | the sign-off run on 851abb5, and `signoff sim signoff/crossings.toml plan --at code=4` run once on a0b02d3 |
+| Centre spread at 0.6 V, code 4 | about 200 MHz | 142.0 MHz over the locked corners (2499.2 at ss_cold to 2357.3 at ff_hot), every leaf drawn; 247.9 MHz with the crossings (2558.3 at ss_cold_mimlow to 2310.4 at ff_hot_mimhigh) with the periphery schematic | the plan runs at code 4 of the CI run on 1d23452, and `signoff sim signoff/crossings.toml plan --at code=4` run once on a0b02d3 |
 | Coverage margin | >= 10 MHz locked, >= 0 at crossings | 18.7 MHz (cover_high, ff_hot) and 51.1 MHz (cover_low, ss_cold); -1.3 (cover_high, ff_hot_mimhigh) and -24.8 MHz (cover_low, ss_cold_mimlow) at the cap_cmim crossings | sign-off run |
-| Start-up t90 from the supply ramp and from en, codes 0 and 7, every locked corner | <= 35 ns | 27.1 ns from the ramp and 12.6 ns from en, both at ss_hot, code 7 | sign-off run (startup and wakeup); `doc/runs/startup_tolerance.txt` (a0b02d3, with the assist) moves t90 by under 0.01 ns with reltol and vntol ten times tighter, codes 0 and 7 at ss_cold and ss_hot |
+| Start-up t90 from the supply ramp and from en, codes 0 and 7, every locked corner | <= 35 ns | 27.1 ns from the ramp and 12.6 ns from en, both at ss_hot, code 7 | sign-off run (startup and wakeup); `doc/runs/startup_tolerance.txt` moves t90 by at most 0.004 ns with reltol and vntol ten times tighter, codes 0 and 7 at ss_cold and ss_hot |
 | Start-up assist, shortest against the start it carries | outlasts the growth with margin | 43.7 ns at ff_hot (start 15.9 ns there), 85.8 ns at ss_hot (start 27.1 ns), 112.8 ns at ss_cold | sign-off run (wakeup's assist_ns, startup's t90) |
 | Power-down current | <= 1 uA at tt, <= 10 uA every corner | 0.038 uA at tt, 3.21 uA at ff_hot | sign-off run (powerdown) |
-| Power at tt | core <= 11 mW, total <= 14.5 mW | total 14.33 to 14.85 mW in the sign-off run, over by up to 0.35 mW (the larger header drops 4 mV less, so the core draws a little more); by block from a settled start (a0b02d3, periphery schematic), core 10.54 (code 0) to 11.28 mW (code 7, over by 0.28 mW), total 14.25 to 14.73 mW | sign-off run, `doc/runs/budget.txt` |
-| Buffer current at tt, mixer load included | <= 2 mA | 2.65 mA on its bench at tt for 0.7 V of tank swing a node (`doc/runs/crossings.txt`), 2.66 (code 7) to 2.85 mA (code 0) in the VCO (3.19 to 3.42 mW at 1.2 V) | `doc/runs/crossings.txt`, `doc/runs/budget.txt` |
+| Power at tt | core <= 11 mW, total <= 14.5 mW | total 14.33 to 14.85 mW in the sign-off run, over by up to 0.35 mW (the larger header drops 4 mV less, so the core draws a little more); by block from a settled start, core 10.60 (code 0) to 11.34 mW (code 7, over by 0.34 mW), total 14.36 to 14.84 mW | sign-off run, `doc/runs/budget.txt` |
+| Buffer current at tt, mixer load included | <= 2 mA | 2.67 mA on its bench at tt for 0.7 V of tank swing a node (`doc/runs/crossings.txt`), 2.70 (code 7) to 2.90 mA (code 0) in the VCO (3.24 to 3.49 mW at 1.2 V) | `doc/runs/crossings.txt`, `doc/runs/budget.txt` |
 | Prescaler power at tt | <= 1.5 mW | 0.26 (code 7) to 0.28 mW (code 0) | `doc/runs/budget.txt` |
 | Differential peak amplitude at tt | 1.3 to 1.5 V | 1.41 to 1.65 V, over in the upper bands | sign-off run |
 | KVCO at tt | 75 to 120 MHz/V | 83.0 to 91.5 MHz/V | sign-off run |
-| Buffer output at each node | >= 0.4 V peak | 413 mV at ss_hot, code 0 in the VCO; 417.5 mV on the drawn buffer alone at ss_hot for about 0.5 V of tank swing a node; at least 405 mV on the schematic buffer's bench at every crossing for 0.45 V of tank swing a node (a0b02d3) | sign-off run, `doc/runs/crossings.txt` |
+| Buffer output at each node | >= 0.4 V peak | 413 mV at ss_hot, code 0 in the VCO; 417.5 mV on the drawn buffer alone at ss_hot for about 0.5 V of tank swing a node; on the buffer bench for 0.45 V of tank swing a node, 396 mV at ss_hot and 391 mV at ss_hot_mimlow, under the aim (at least 405 mV at every crossing with the schematic buffer before) | sign-off run, `doc/runs/crossings.txt` |
 | Junction forward voltage | <= 0.28 V at every corner and crossing | 0.224 V (ratings, with the assist on the ramp and en cycled); 0.248 V on the prescaler bench at the crossings (ss_cold_hv) | sign-off run |
-| 2f0 filter, running state | 4.6 to 5.2 GHz | no resonance there; the filter cuts the pair's 2f0 current from 3.65 to 0.62 mA (code 0) and 4.27 to 1.33 mA (code 7) at tt, settled (a0b02d3), for 7 % of amplitude | `doc/runs/filter_sizing.txt`, `doc/runs/filter_effect.txt` |
+| 2f0 filter, running state | 4.6 to 5.2 GHz | no resonance there; the filter cuts the pair's 2f0 current from 3.68 to 0.63 mA (code 0) and 4.29 to 1.34 mA (code 7) at tt, settled, for 7 % of amplitude | `doc/runs/filter_sizing.txt`, `doc/runs/filter_effect.txt` |
 | Wiring of the drawn core | <= 60 fF a tank node, <= 40 fF on cs, tp and tn within 5 % | Magic finds 430 and 431 fF on tp and tn and 446 fF on cs, of which about 100 fF a node is drawn wiring and the rest the devices' own gate-to-well and strip coupling; tp and tn 0.3 % apart | the extraction in `make extracted` |
 | Header drop at 10 mA | <= 30 mV at ss_hot | 26.4 mV with the drawn straps' resistance | sign-off run (`signoff/vco_feed.toml`) |
-| Pair loop gain at ss_hot, code 7 | >= 1.5 | 1.40 on the schematic leaves with the header in the feed (a0b02d3), a reference only: the assist carries the start (see `doc/failures.md`) | `doc/runs/loopgain.txt` |
+| Pair loop gain at ss_hot, code 7 | >= 1.5 | 1.40 with the pair and bank as schematic leaves, buffer and feed extracted, a reference only: the assist carries the start (see `doc/failures.md`) | `doc/runs/loopgain.txt` |
 
 The crossings are run by `signoff/crossings.toml` in CI and recorded in `doc/runs/crossings.txt`. cap_cmim's 20 % between its two corners does not follow the transistors, so at the crossings of slow transistors with low MIM and fast transistors with high MIM the plan moves by about 3 % more than the span from code 0 to code 7 can take while the steps at the locked corners stay within the landing budget. Those rows stay listed after three recorded attempts.
 

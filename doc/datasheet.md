@@ -144,7 +144,7 @@ The model (`vigtank/model.py`) gives frequency, amplitude and phase noise at a c
 
 ![Model amplitude](model_amplitude.png)
 
-These curves are the record `doc/runs/model_curves.txt` (`make doc/runs/model_curves.txt`, model at each corner), made on a0b02d3, with the header, the assist and the power-down devices of the buffer and prescaler; the model at tt, code 7, 0.6 V reads 2339.0 MHz there, as in `doc/runs/integration.txt` (remade on 851abb5) at the default drive and step.
+These curves are the record `doc/runs/model_curves.txt` (`make doc/runs/model_curves.txt`, model at each corner), remade on 2b7df53 with every analog leaf drawn; the model at tt, code 7, 0.6 V reads 2336.5 MHz there, as in `doc/runs/integration.txt` (remade with it) at the default drive and step.
 
 ## Start-up
 
@@ -156,7 +156,7 @@ The slowest start is in code 7 at ss_hot, from rest, with en tied high and a 1 m
 
 ![Phase-noise estimate with and without the filter](pnoise_filter.png)
 
-The record `doc/runs/pnoise_filter.txt` (`make doc/runs/pnoise_filter.txt`, model estimate at tt, extracted core) compares the estimate with the filter and with cs tied to the bypassed feed node. Remade on a0b02d3, it gives the filter 3.2 dB in code 0 and 2.0 dB in code 7 at 3 MHz (-140.0 against -136.9 and -139.6 against -137.5 dBc/Hz at the worse tuning end). Without it, the pair's share of the noise, which the pnoise run prints for each tuning end, rises from 36 to 37 % to 74 to 83 %.
+The record `doc/runs/pnoise_filter.txt` (`make doc/runs/pnoise_filter.txt`, model estimate at tt on the extracted core, buffer and feed) compares the estimate with the filter and with cs tied to the bypassed feed node. Remade on 2b7df53, it gives the filter 3.2 dB in code 0 and 2.0 dB in code 7 at 3 MHz (-140.1 against -136.9 and -139.6 against -137.6 dBc/Hz at the worse tuning end). Without it, the pair's share of the noise, which the pnoise run prints for each tuning end, rises from 36 to 37 % to 75 to 83 %.
 
 The running core does not show the filter's sharp resonance at 2f0. The conducting pair device ties cs to the tank through about 0.1 S, so the cycle-averaged susceptance at cs stays near zero from 3 to 5 GHz whatever Lf is. The filter row is listed as unmet (`doc/failures.md`).
 
@@ -170,10 +170,10 @@ The running core does not show the filter's sharp resonance at 2f0. The conducti
 | 2f0 filter resonating with the cs capacitance | Lf 1.2 nH, Q 8, lumped | In the running core no Lf resonates at 2f0 (above). 1.2 nH still cuts the pair's 2f0 current to a third or less. |
 | On-chip tank inductor | Lumped 2 nH, Q 10 tank outside the core | The specification's tank model. |
 | No output stage | Cascoded open-drain buffer into the mixer model, TSPC /16 prescaler | The mixer needs 0.4 V a side, and the search counts div16. |
-| -138.5 dBc/Hz at 3 MHz, 7 mW | -136.4 dBc/Hz at 3 MHz at the worst corner (model estimate), 14.85 mW with buffer and prescaler at tt | The lumped tank has a Q of 10, and the supply of 1.2 V allows less swing for the same tank loss; the buffer and prescaler add 3.45 to 3.70 mW at tt (`doc/runs/budget.txt`, settled, on a0b02d3). |
+| -138.5 dBc/Hz at 3 MHz, 7 mW | -136.4 dBc/Hz at 3 MHz at the worst corner (model estimate), 14.85 mW with buffer and prescaler at tt | The lumped tank has a Q of 10, and the supply of 1.2 V allows less swing for the same tank loss; the buffer and prescaler add 3.50 to 3.76 mW at tt (`doc/runs/budget.txt`, settled, remade on 2b7df53). |
 
 ## Limits of this datasheet
 
 - The macro's top level is not drawn: the wires between the blocks are estimates, and the prescaler's enable inverters and output driver stay schematic. band_select is routed by the stock flow, but its LVS is not run, because the flow's `make lvs` does not compare anything as installed.
-- The records in `doc/runs/` and the curves drawn from them were made before the periphery was drawn, on the extracted core with the feed, buffer and prescaler from their schematics; each names its run.
+- The start-up picture (`make doc/startup.png`, on 2a060c7) was drawn before the periphery was drawn; the other curves come from records remade with every analog leaf drawn.
 - Rows still unmet, with their best figures and the three attempts behind each, are listed in `signoff/pending` and `doc/failures.md`.
