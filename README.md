@@ -42,7 +42,7 @@ Figures are from `bash .ci/run` on a clean clone of commit 976cb0e on 2026-12-26
 | lv device voltage | <= 1.65 V | 1.45 V | ff_cold, code 0 | met | all |
 | Junction forward voltage | <= 0.3 V | 0.224 V | ff_cold, code 7 | met | all |
 | Amplitude imbalance, 20 mismatch samples | <= 2 % | 0.084 % | tt, sample 17 | met | all |
-| Phase noise at 3 MHz, worst code and tuning (model estimate) | <= -122 dBc/Hz (stretch -126) | -136.4 dBc/Hz | ss_hot, code 7 | met, stretch met | core, buffer, feed |
+| Phase noise at 3 MHz, worst code and tuning (model estimate, noiseless vdd; the datasheet gives the supply pushing and the vdd noise under which it holds) | <= -122 dBc/Hz (stretch -126) | -136.4 dBc/Hz | ss_hot, code 7 | met, stretch met | core, buffer, feed |
 | Model against the extracted transistors at the tuning ends (model_agrees) | <= 0.5 % | 0.178 % | ff_hot, code 7 | met | core, buffer, feed |
 | Landing after the search, every channel, from 0.2 V and 1.0 V (model with logic) | <= 20 MHz | 17.81 MHz | ss_hot | met | core, buffer, feed |
 | Logic bench failures (Icarus, behavioural VCO from the model at tt), dead-core searches included | 0 | 0 | | met | none (logic) |

@@ -52,7 +52,7 @@ The areas are from `bash .ci/run` on a clean clone of 976cb0e. The blocks add up
 | gate[2:0] | digital in | 0 or vdd | bank switch gates, from band_select |
 | bias[2:0] | digital in | 0 or vdd | bank switch-node bias through rhigh, from band_select |
 | lo_p, lo_n | analog out | >= 0.4 V peak a node | open-drain outputs to the mixer (150 fF and 500 ohm to vdd a side) |
-| div16 | digital out | 0 to vdd | tank frequency over 16 (about 140 to 170 MHz), to band_select |
+| div16 | digital out | 0 to vdd | tank frequency over 16 (about 140 to 170 MHz), to band_select; rests at vdd with en low |
 | clk_ref | digital in | 32 MHz | band_select's reference clock |
 | rst_n | digital in | low active | asynchronous reset; leaves code 7 |
 | start | digital in | rising edge | starts a band search |
@@ -71,6 +71,8 @@ band_select finds the band for a channel with tuning held at 0.6 V:
 2. It searches the three bits from the MSB. Each trial code is applied, the core gets 16 cycles (500 ns) to settle, and div16 is counted over 512 clk_ref cycles (16 us). The count is the frequency in MHz. A trial bit is kept while the count is at or above chan_mhz.
 3. Of the two codes that bracket the channel it keeps the nearer. If no bit was kept, code 0 gets a fourth window.
 4. It applies the final code, drops hold_vtune and busy, and raises done.
+
+A code holds only near the temperature at which it was found, so the search must be run at every channel change and again whenever the temperature may have moved since the last search. With the code held, the band at 0.6 V falls by 37 to 43 MHz from -40 to 85 C at the slow corner (18 to 24 MHz at the fast), more than the 34 to 35 MHz by which tuning to 0.2 V raises it at 85 C, so a code found cold loses even a channel that it held at 0.6 V (model on the extracted core, buffer and feed, `doc/runs/model_curves.txt`, remade on 2b7df53).
 
 A search takes 59 us with three windows and 76 us with four. A bit turns off in two steps: bias goes to vdd with the gate still high, and the gate falls 4 cycles (125 ns, three rhigh time constants) later. A bit turns on gate first, with the bias falling 125 ns later. The switch nodes therefore never float at ground with the switch open, where the tank would pump them past their junctions.
 
@@ -93,7 +95,7 @@ Figures from `bash .ci/run` on a clean clone of commit 976cb0e (and the same fro
 | sg13_hv and sg13_lv device voltages | <= 3.3 V, <= 1.65 V | 2.54 V, 1.45 V | ff_cold, code 0 | all leaves |
 | Junction forward voltage | <= 0.3 V | 0.224 V | ff_cold, code 7 | all leaves |
 | Amplitude imbalance, 20 mismatch samples | <= 2 % | 0.084 % | tt | all leaves |
-| Phase noise at 3 MHz | <= -122 dBc/Hz (stretch -126) | -136.4 dBc/Hz | ss_hot, code 7 | model estimate on core, buffer and feed |
+| Phase noise at 3 MHz, noiseless vdd (vdd noise adds to it: Phase noise and the 2f0 filter, below) | <= -122 dBc/Hz (stretch -126) | -136.4 dBc/Hz | ss_hot, code 7 | model estimate on core, buffer and feed |
 | Model against the transistors at the tuning ends | <= 0.5 % | 0.178 % | ff_hot, code 7 | model and transistors, core, buffer and feed |
 | Landing within a channel after the search | <= 20 MHz | 17.81 MHz | ss_hot | model with logic, core, buffer and feed |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | none (logic in Icarus) |
@@ -126,7 +128,7 @@ All from the run on 976cb0e above. The powerdown bench starts every node that a 
 - **Supply switch** (`xschem/vco_feed.sch`, drawn by `layout/vco_feed.tcl`). A 1120/0.13 um sg13_lv PMOS header (112 fingers in seven rows) in series with the 29 ohm rppd feed drops 26.4 mV at 10 mA at ss_hot with its drawn straps' resistance extracted (24 mV for the device alone); the 960 um header of the schematic build dropped 31 mV once its straps were drawn. Its gate swings 0 to vdd only, so an lv device serves. A local inverter drives it, so the header sees vdd levels whatever drives en; its weak pull-down turns the header on over about 3 ns, which softens the inrush into the 20 pF bypass.
 - **Start-up assist.** A 400/0.13 um sg13_lv PMOS (40 fingers) across the rppd gives the pair the 0.26 V that the rppd drops at tt, while a timer runs: 83 kohm of rhigh (0.5 x 28 um) from en into a 1 pF MIM (26 x 26 um), read by two inverters. The timer charges from en, not vdd, so power-down draws nothing through it, and it runs when en is tied high and vdd ramps. It lasts at least 2.7 times the start that it carries at every corner (43.7 ns against 15.9 ns at ff_hot, 85.8 ns against 27.1 ns at ss_hot). A 2/0.13 um NMOS discharges the timer in about 3 ns while en is low, so a short power-down is followed by an assisted start (the wakeup bench's second rise).
 - **Buffer.** An 8/0.13 um header cuts its bias mirror's 13 kohm feed, and a 1/0.13 um NMOS pulls the bias, and through the 10 kohm gate feeds both input gates, to vss.
-- **Prescaler.** An 8/0.13 um header cuts the limiter's bias divider, so the limiter's output, the first stage's clock, rests low, and each TSPC stage holds qb at vdd; div16 rests low. No node is left to float toward mid-supply.
+- **Prescaler.** An 8/0.13 um header cuts the limiter's bias divider, so the limiter's output, the first stage's clock, rests low, and each TSPC stage holds qb at vdd. The last stage's output rests low and the output driver inverts it, so the div16 port rests at vdd. No node is left to float toward mid-supply.
 - **Band search.** A counting window that reads under 2000 MHz, as en low gives, ends the search with error raised, done low and the code put back (Calibration, above).
 
 ## Model
@@ -159,6 +161,8 @@ The slowest start is in code 7 at ss_hot, from rest, with en tied high and a 1 m
 The record `doc/runs/pnoise_filter.txt` (`make doc/runs/pnoise_filter.txt`, model estimate at tt on the extracted core, buffer and feed) compares the estimate with the filter and with cs tied to the bypassed feed node. Remade on 2b7df53, it gives the filter 3.2 dB in code 0 and 2.0 dB in code 7 at 3 MHz (-140.1 against -136.9 and -139.6 against -137.6 dBc/Hz at the worse tuning end). Without it, the pair's share of the noise, which the pnoise run prints for each tuning end, rises from 36 to 37 % to 75 to 83 %.
 
 The running core does not show the filter's sharp resonance at 2f0. The conducting pair device ties cs to the tank through about 0.1 S, so the cycle-averaged susceptance at cs stays near zero from 3 to 5 GHz whatever Lf is. The filter row is listed as unmet (`doc/failures.md`).
+
+**Supply noise.** Every phase-noise figure here is the core's own device noise with a noiseless vdd. With the code held, the frequency follows vdd: at tt and 0.6 V it falls by 37.8 to 39.3 MHz from 1.14 to 1.26 V, a pushing K of -315 to -328 MHz/V in codes 0, 3 and 7 (the plan bench at tt with vdd at 1.14 and 1.26 V, `signoff sim signoff/vigtank.toml plan --corner tt --at vdd=1.14,1.26 --at code=0,3,7` on 8ef29e4, every analog leaf extracted; pushing read at tt only). Noise of density Sv on vdd adds L = K^2 Sv / (2 fm^2). With -328 MHz/V and the worst corner's -136.4 dBc/Hz, the phase-noise row of -122 dBc/Hz at 3 MHz holds while vdd's noise at 3 MHz stays under 10 nV/rtHz; the supply that feeds the macro must be that quiet there.
 
 ## Changes from the reference design
 
