@@ -72,7 +72,7 @@ band_select finds the band for a channel with tuning held at 0.6 V:
 3. Of the two codes that bracket the channel it keeps the nearer. If no bit was kept, code 0 gets a fourth window.
 4. It applies the final code, drops hold_vtune and busy, and raises done.
 
-A code holds only near the temperature at which it was found, so the search must be run at every channel change and again whenever the temperature may have moved since the last search. With the code held, the band at 0.6 V falls by 37 to 43 MHz from -40 to 85 C at the slow corner (18 to 24 MHz at the fast), more than the 34 to 35 MHz by which tuning to 0.2 V raises it at 85 C, so a code found cold loses even a channel that it held at 0.6 V (model on the extracted core, buffer and feed, `doc/runs/model_curves.txt`, remade on 2b7df53).
+A code holds only near the temperature at which it was found, so the search must be run at every channel change and again whenever the temperature may have moved since the last search. With the code held, the band at 0.6 V falls by 37 to 43 MHz from -40 to 85 C at the slow corner (18 to 24 MHz at the fast), more than the 34 to 35 MHz by which tuning to 0.2 V raises it at 85 C, so a code found at -40 C leaves even a channel that sat at 0.6 V outside the 0.2 to 1.0 V span at 85 C (model on the extracted core, buffer and feed, `doc/runs/model_curves.txt`, remade on 2b7df53).
 
 A search takes 59 us with three windows and 76 us with four. A bit turns off in two steps: bias goes to vdd with the gate still high, and the gate falls 4 cycles (125 ns, three rhigh time constants) later. A bit turns on gate first, with the bias falling 125 ns later. The switch nodes therefore never float at ground with the switch open, where the tank would pump them past their junctions.
 
@@ -162,7 +162,7 @@ The record `doc/runs/pnoise_filter.txt` (`make doc/runs/pnoise_filter.txt`, mode
 
 The running core does not show the filter's sharp resonance at 2f0. The conducting pair device ties cs to the tank through about 0.1 S, so the cycle-averaged susceptance at cs stays near zero from 3 to 5 GHz whatever Lf is. The filter row is listed as unmet (`doc/failures.md`).
 
-**Supply noise.** Every phase-noise figure here is the core's own device noise with a noiseless vdd. With the code held, the frequency follows vdd: at tt and 0.6 V it falls by 37.8 to 39.3 MHz from 1.14 to 1.26 V, a pushing K of -315 to -328 MHz/V in codes 0, 3 and 7 (the plan bench at tt with vdd at 1.14 and 1.26 V, `signoff sim signoff/vigtank.toml plan --corner tt --at vdd=1.14,1.26 --at code=0,3,7` on 8ef29e4, every analog leaf extracted; pushing read at tt only). Noise of density Sv on vdd adds L = K^2 Sv / (2 fm^2). With -328 MHz/V and the worst corner's -136.4 dBc/Hz, the phase-noise row of -122 dBc/Hz at 3 MHz holds while vdd's noise at 3 MHz stays under 10 nV/rtHz; the supply that feeds the macro must be that quiet there.
+**Supply noise.** Every phase-noise figure here is the noise of the loaded core's own devices and resistors, with a noiseless vdd. With the code held, the frequency follows vdd: at tt and 0.6 V it falls by 37.8 to 39.3 MHz from 1.14 to 1.26 V, a pushing K of -315 to -328 MHz/V in codes 0, 3 and 7 (the plan bench at tt with vdd at 1.14 and 1.26 V, `signoff sim signoff/vigtank.toml plan --corner tt --at vdd=1.14,1.26 --at code=0,3,7` on 8ef29e4, every analog leaf extracted; pushing read at tt only). Noise of density Sv on vdd adds L = K^2 Sv / (2 fm^2). With -328 MHz/V and the worst corner's -136.4 dBc/Hz, the phase-noise row of -122 dBc/Hz at 3 MHz holds while vdd's noise at 3 MHz stays under 10 nV/rtHz; the supply that feeds the macro must be that quiet there.
 
 ## Changes from the reference design
 
